@@ -1,0 +1,37 @@
+KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+CFG ?= bazlc
+CORNER ?= tt
+
+.PHONY: all models typ pn trim signoff test clean
+
+all: models
+
+# kit varicap with tlevc = 1 on its well diode, which otherwise fails above about 60 C
+models: build/models/svaricap_tlevc.lib
+
+build/models/svaricap_tlevc.lib: $(KIT_MODELS)/sg13g2_svaricaphv_mod.lib
+	mkdir -p $(dir $@)
+	sed -e 's/^\.subckt sg13_hv_svaricap /.subckt sg13_hv_svaricap_tlevc /' \
+	    -e 's/^\.ends sg13_hv_svaricap/.ends sg13_hv_svaricap_tlevc/' \
+	    -e '/^\.model dsubw d /s/$$/ tlevc = 1/' $< > $@.tmp
+	grep -q 'tlevc = 1' $@.tmp
+	mv $@.tmp $@
+
+typ: models
+	signoff sim signoff/bazlc.toml typ --corner tt
+
+pn: models
+	signoff sim signoff/bazlc.toml pn --corner $(CORNER)
+
+trim: models
+	signoff sim signoff/bazlc.toml dc --corner tt --samples 0
+	signoff sim signoff/bazlc.toml trim --corner tt
+
+signoff: models
+	signoff run signoff/$(CFG).toml
+
+test:
+	python3 -m pytest -q
+
+clean:
+	rm -rf build

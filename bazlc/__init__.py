@@ -1,0 +1,1 @@
+"""Measurements of the bazlc oscillator: core fit, tone sidebands and phase-noise estimate."""
