@@ -31,6 +31,7 @@ signoff: models
 	signoff run signoff/$(CFG).toml
 
 test:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
 	python3 -m pytest -q
 
 clean:

@@ -2,6 +2,7 @@ bazlc core: quasi-static dc sweep for a1, a2 and a3
 .include spice/bazlc.spice
 .include benches/div_load.spice
 .include benches/trim.spice
+.option rshunt=1e10
 
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}

@@ -1,5 +1,6 @@
 * bench harness: supplies, reference current, pins and the divider load
 .include benches/trim.spice
+.option rshunt=1e10
 
 vdd vsup 0 {vdd}
 rdd vsup vdd 0.1

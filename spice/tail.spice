@@ -11,8 +11,14 @@ xse tail en dt vss sg13_lv_nmos w=120u l=0.13u ng=20   $ about 5 ohm, 15 mV at 3
 * vbn replica
 xmb1 pb nbias vss vss sg13_lv_nmos w=30u l=1u ng=3     $ 100 uA copy for the replica
 xpd pb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2         $ turns the copy around
-xpo vbn pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2        $ 100 uA into the replica
-xmr vbn vbn sr vss sg13_lv_nmos w=4u l=0.13u ng=1      $ one fifteenth of a core nmos at one fifteenth of its current
+xpo vbr pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2        $ 100 uA into the replica
+xmr vbr vbr sr vss sg13_lv_nmos w=4u l=0.13u ng=1      $ one fifteenth of a core nmos at one fifteenth of its current
 xrr sr vss vss rppd w=1u l=9u b=0                      $ 2.4 kohm, holds the replica source and so the tail near 0.25 V
-xcb vbn vss cap_cmim w=36u l=36u                       $ 1.9 pF, shorts replica noise above 100 kHz
+
+* vbn filter
+* vbn carries no dc current, so a 0.5 Mohm series resistor costs nothing and takes the replica's
+* noise, which the core turns into fm, down by 30 dB at 1 MHz. it settles in about 50 us after power-up.
+xrv vbr vbn vss rhigh w=0.5u l=170u b=0                $ 0.5 Mohm
+xcb1 vbn vss cap_cmim w=56u l=56u                      $ 4.7 pF, with xcb2 a 34 kHz pole
+xcb2 vbn vss cap_cmim w=56u l=56u                      $ second half of the filter cap
 .ends tail

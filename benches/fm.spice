@@ -1,0 +1,32 @@
+bazlc tail-tone fm against the nmos-only reference core
+.include spice/bazlc.spice
+.include benches/div_load.spice
+.include benches/ref_core.spice
+.param code2=1 code1=0 code0=0 vtune={vdd/2} ton=0.1n
+.param vtune_ref={vdd/2}
+.include benches/harness.spice
+
+* reference core, own reference current, same pins
+iref2 aux riref 100u
+rref2 aux riref 1meg
+cref2 riref 0 1p
+vtr vtrp 0 dc {vtune_ref}
+rtr vtrp vtr 1k
+xref rp rn rtail riref en b0 b1 b2 vtr vdd 0 ref_core
+
+* kicks to start both
+ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
+ikr rn rp pulse(0 200u 0.2n 50p 50p 0.2n 1)
+
+* 20 MHz tones of 150 uA, 5% of the tail current, after 100 ns of settling
+itone xdut.tail 0 dc 0 sin(0 150u 20meg 100n)
+itr rtail 0 dc 0 sin(0 150u 20meg 100n)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w) v(rp) v(rn)
+tran 5p 310n 0 5p
+write fm.raw v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w) v(rp) v(rn)
+.endc
+.end

@@ -1,0 +1,31 @@
+bazlc frequency settling after enable
+.include spice/bazlc.spice
+.include benches/div_load.spice
+.param code2=1 code1=0 code0=0 vtune={vdd/2} ton=5n
+.include benches/harness.spice
+
+inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 52n 0)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.tp) v(xdut.tn)
+tran 5p 1.03u 0 5p
+let vdiff = v(xdut.tp) - v(xdut.tn)
+
+meas tran ta when vdiff=0 rise=1 from=50n
+meas tran tb when vdiff=0 rise=21 from=50n
+let f_50ns_ghz = 20/(tb-ta)/1e9
+meas tran tc when vdiff=0 rise=1 from=200n
+meas tran td when vdiff=0 rise=21 from=200n
+let f_200ns_ghz = 20/(td-tc)/1e9
+meas tran te when vdiff=0 rise=1 from=1u
+meas tran tf when vdiff=0 rise=21 from=1u
+let f_1us_ghz = 20/(tf-te)/1e9
+let drift_50ns_mhz = (f_50ns_ghz - f_1us_ghz)*1e3
+echo "f_50ns_ghz = $&f_50ns_ghz"
+echo "f_200ns_ghz = $&f_200ns_ghz"
+echo "f_1us_ghz = $&f_1us_ghz"
+echo "drift_50ns_mhz = $&drift_50ns_mhz"
+.endc
+.end

@@ -1,0 +1,97 @@
+# bazlc
+
+bazlc is a differential LC VCO hard macro for the clock PLL of an accelerator chip, on IHP SG13G2 (sg13_lv devices), tuned over 4.6 to 5.0 GHz from a regulated 1.14 to 1.26 V supply over 0 to 110 C. Its main figure is close-in phase noise.
+
+The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cross-coupled through MIM capacitors with its gates biased from a replica, so that the I-V curve of the negative conductance is odd-symmetric. A two-bit PMOS balance trim sets the even-order term a2 to zero at typical, which keeps a2 from mixing tail current noise and device 1/f noise up around the carrier. The benches compare it with a conventional NMOS-only core run at the same tail current and amplitude.
+
+```
+              vdd
+               |
+      [core: pmos pair + 2-bit trim] <- t1 t0
+       tp |                    | tn
+          +--[coil 1 nH, Q 10]-+      centre tap ct
+          +--[varactor]--------+ <- vtune (well through Rw, Cw to ct)
+          +--[bank, 3 bits]----+ <- b2 b1 b0
+          +--[cml buffer]-> outp outn -> divider input
+      [core: nmos pair, mim-coupled gates at vbn]
+               | tail
+      [tail: 1:30 mirror, vbn replica, enable] <- iref, en
+               |
+              vss
+```
+
+## Blocks
+
+| Cell | File | Ports |
+|---|---|---|
+| core | spice/core.spice | tp tn tail vbn t0 t1 vdd vss |
+| tail | spice/tail.spice | tail nbias vbn iref en vdd vss |
+| varactor | spice/varactor.spice | tp tn vtune ct vss |
+| bank | spice/bank.spice | tp tn b0 b1 b2 vdd vss |
+| buffer | spice/buffer.spice | tp tn outp outn nbias en vdd vss |
+| coil | spice/coil.lib | tp tn ct |
+| bazlc (top level, with estimated wire loads) | spice/bazlc.spice | vdd vss iref en b0 b1 b2 t0 t1 vtune outp outn |
+
+The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8 GHz), because the kit has no inductor model. The varactor uses sg13_hv_svaricap_tlevc, which `make models` writes from the kit's varicap with one change to its well diode (doc/failures.rst).
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V, regulated |
+| iref | input | 100 uA sunk into the mirror diode |
+| en | input | high runs the oscillator, low takes core and buffer to zero current and leaves the bias (about 0.2 mA) on |
+| b2, b1, b0 | input | band code, 0 is the highest band |
+| t1, t0 | input | PMOS balance trim, held at the code in benches/trim.spice |
+| vtune | input | 0.2 V to vdd - 0.2 V from the loop filter (1 kohm source), Kvco positive |
+| outp, outn | output | CML clock into a divider's input |
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+The work needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make typ     # whole oscillator at typical: frequency, amplitude, supply current
+make test    # installs the bazlc Python package the bench scripts use, then runs pytest
+```
+
+Other targets:
+
+| Target | Runs |
+|---|---|
+| `make signoff CFG=bazlc` | `signoff run` on signoff/bazlc.toml, every bench at every corner |
+| `make pn CORNER=ss` | the phase-noise estimate at one corner |
+| `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
+| `make models` | build/models/svaricap_tlevc.lib from the kit |
+
+CI (.ci/run) builds the models, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+
+## Benches
+
+Each bench prints its figures as `name = value`. All are plain ngspice decks except pn, which is a Python command bench.
+
+| Bench | Figures | Method |
+|---|---|---|
+| typ | f0_ghz, vdiff_v, idd_ma | whole oscillator at code 4, vtune = vdd/2, started from en low with seeded tank noise, 60 ns |
+| osc | vdiff_min_v, vbuf_min_v, tail_margin_v | codes 0, 4 and 7 at their extreme vtune, 35 ns each |
+| tune | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_max_mhz_v | eight codes at both ends of vtune, 30 ns each |
+| startup | t90_ns, t90_current_ns | from en low, tank noise sized from .noise, 300 ns |
+| dc | a1, a2, a3, a2_a1, v0_pred_v, a2_a1_t0 to a2_a1_t3 | quasi-static sweep of the core with tail, ct and vbn held |
+| fm | rejection_db, sb_core_dbc, sb_ref_dbc, ct_20mhz_mv, gate_well_20mhz_mv | both cores at code 4 with a 20 MHz tone of 150 uA into the tail, 310 ns |
+| pn | l_1mhz_dbc, l_1mhz_leeson_dbc, l_1mhz_fm_dbc, q, f_noise | .noise and short transients for the sensitivities |
+| push | mhz_per_v | code 4 at vdd plus and minus 60 mV |
+
+The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the Leeson term takes F from .noise at the quiescent point, and the FM terms multiply sensitivities from transients by noise densities from .noise.
+
+## Documents
+
+- doc/design_review.rst: the review's findings and the bench that covers each
+- doc/failures.rst: design failures met, with cause and fix
+
+The reference is M. Rodwell, "Oscillator phase noise", UCSB ECE 145B / 218B notes.
