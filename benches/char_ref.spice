@@ -6,7 +6,7 @@ reference core against bazlc: settled frequency, amplitude and tail current at m
 .include benches/harness.spice
 
 * tank noise seeds the start
-inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 52n 0)
+inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 1.7u 0)
 
 * reference at its own tuning voltage, with its own supply and pins
 vddr vsupr 0 {vdd}
@@ -23,7 +23,7 @@ rb2r b2pr b2r 500
 vtnr vtunepr 0 dc {vtune_ref}
 rtnr vtunepr vtuner 1k
 xref tpr tnr tailr irefr enr b0r b1r b2r vtuner vddr 0 ref_core
-inoiser tpr tnr dc 0 trrandom(1 10p 0 52n 0)
+inoiser tpr tnr dc 0 trrandom(1 10p 0 1.7u 0)
 
 * second reference at vdd/2
 vddm vsupm 0 {vdd}
@@ -38,7 +38,7 @@ rb2m b2pr b2m 500
 vtnm vtunepm 0 dc {vdd/2}
 rtnm vtunepm vtunem 1k
 xmid tpm tnm tailm irefm enm b0m b1m b2m vtunem vddm 0 ref_core
-inoisem tpm tnm dc 0 trrandom(1 10p 0 52n 0)
+inoisem tpm tnm dc 0 trrandom(1 10p 0 1.7u 0)
 
 .control
 set num_threads=1

@@ -3,22 +3,31 @@ bazlc tail-tone fm against the nmos-only reference core
 .include benches/div_load.spice
 .include benches/ref_core.spice
 .param code2=1 code1=0 code0=0 vtune={vdd/2} ton=0.1n
-.param vtune_ref={vdd/2}
 .include benches/harness.spice
 
-* reference core, own reference current, same pins
-iref2 aux riref 100u
+* reference core, own supply, reference current and pins
+vdd2 vsup2 0 {vdd}
+rdd2 vsup2 vdd2 0.1
+iref2 aux riref {iref_ref}
 rref2 aux riref 1meg
 cref2 riref 0 1p
+ven2 en2p 0 pwl(0 0 {ton} 0 {ton+100p} {vdd})
+ren2 en2p en2 500
+vrb0 rb0p 0 dc {code0*vdd}
+rrb0 rb0p rb0 500
+vrb1 rb1p 0 dc {code1*vdd}
+rrb1 rb1p rb1 500
+vrb2 rb2p 0 dc {code2*vdd}
+rrb2 rb2p rb2 500
 vtr vtrp 0 dc {vtune_ref}
 rtr vtrp vtr 1k
-xref rp rn rtail riref en b0 b1 b2 vtr vdd 0 ref_core
+xref rp rn rtail riref en2 rb0 rb1 rb2 vtr vdd2 0 ref_core
 
 * kicks to start both
 ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 ikr rn rp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 
-* 20 MHz tones of 150 uA, 5% of the tail current, after 100 ns of settling
+* 20 MHz tones of 150 uA, 5% of the 3 mA design tail current, after 100 ns of settling
 itone xdut.tail 0 dc 0 sin(0 150u 20meg 100n)
 itr rtail 0 dc 0 sin(0 150u 20meg 100n)
 

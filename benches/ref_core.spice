@@ -15,12 +15,12 @@ rn an ct 3.016
 .subckt ref_varactor tp tn vtune ct vss
 
 * varicaps, mirrored pair
-xvar1 tp w tn vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=5   $ half the cell's Nx=10, same plate and l
-xvar2 tn w tp vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=5   $ mirror of xvar1
+xvar1 tp w tn vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=8   $ half the cell's four devices, same plate, l and nx
+xvar2 tn w tp vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=8   $ mirror of xvar1
 
 * fixed part
-xfix1 tp tn cap_cmim w=6u l=6u   $ 55 ff, half the cell's plate less 7% for the pair's own capacitance
-xfix2 tn tp cap_cmim w=6u l=6u   $ reversed, one bottom plate on each node
+xfix1 tp tn cap_cmim w=4.2u l=4.2u   $ 27 ff, half the cell's plate less the pair's extra capacitance
+xfix2 tn tp cap_cmim w=4.2u l=4.2u   $ reversed, one bottom plate on each node
 
 * well filter
 xrw vtune w vss rppd w=1u l=11.2u   $ 3.0 kohm, twice the cell's so that the halved cw keeps its pole

@@ -4,7 +4,7 @@ bazlc frequency settling after enable
 .param code2=1 code1=0 code0=0 vtune={vdd/2} ton=5n
 .include benches/harness.spice
 
-inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 52n 0)
+inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 1.7u 0)
 
 .control
 set num_threads=1

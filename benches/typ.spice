@@ -4,23 +4,23 @@ bazlc at typical: frequency, amplitude and supply current
 .param code2=1 code1=0 code0=0 vtune={vdd/2} ton=2n
 .include benches/harness.spice
 
-* tank noise seeds the start, 4kT/Rp over a 50 GHz band
-inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 52n 0)
+* tank noise seeds the start, 4kT/Rp over the 50 GHz band of a 10 ps source
+inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 1.7u 0)
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(xdut.tp) v(xdut.tn) i(vdd)
-tran 2p 60n 0 2p
+tran 5p 100n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
 
-meas tran vmax max vdiff from=45n to=60n
-meas tran vmin min vdiff from=45n to=60n
-meas tran ta when vdiff=0 rise=1 from=45n
-meas tran tb when vdiff=0 rise=51 from=45n
-meas tran iavg avg i(vdd) from=45n to=60n
+meas tran vmax max vdiff from=85n to=100n
+meas tran vmin min vdiff from=85n to=100n
+meas tran ta when vdiff=0 rise=1 from=85n
+meas tran tb when vdiff=0 rise=61 from=85n
+meas tran iavg avg i(vdd) from=85n to=100n
 
-let f0_ghz = 50/(tb-ta)/1e9
+let f0_ghz = 60/(tb-ta)/1e9
 let vdiff_v = (vmax-vmin)/2
 let idd_ma = -iavg*1e3
 echo "f0_ghz = $&f0_ghz"
