@@ -1,2 +1,3 @@
 * balance trim code held at every corner, chosen at typical by make trim
-.param trim1=1 trim0=0
+* code 1 gave the lowest tail-tone sideband of the four (the fm search decides, the dc fit did not agree)
+.param trim1=0 trim0=1

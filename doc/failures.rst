@@ -22,3 +22,20 @@ Varactor range and sub-band overlap
 -----------------------------------
 
 The kit varicap alone varies by about 1.4 over the tuning window with the swing on it, and the first cell (two devices of Nx = 10 with 235 fF of fixed MIM) spanned only 73 fF. With a 45 fF LSB step at tt, ``tune`` at ss showed a gap of 7 MHz between adjacent sub-bands. The cell now uses four devices of Nx = 8 with 127 fF of fixed MIM, which spans about 115 fF. At ss the smallest overlap is now 55 MHz, and Kvco rises from about 200 to about 300 MHz/V, which is still inside the 360 MHz/V that the phase-noise budget assumes. Fixed MIM stays in the varactor cell, against the plan's "no fixed MIM", because the varicap's own ratio is too large for the 415 to 490 fF window.
+
+Tail-tone FM of the first core
+------------------------------
+
+The first core (NMOS pair 60 um, 0.86 pF coupling caps) gave a 20 MHz tail-tone sideband of -19.8 dBc at tt against -15.0 dBc for the NMOS-only reference, a rejection of 4.8 dB where the specification asks for 10 dB (``fm``). The plan expected the varactor to be the main path, but with the varicaps replaced by an equal fixed MIM the sideband was 3 dB worse (-16.9 dBc), so the core itself dominates. Splitting the core's large-signal capacitance showed that the PMOS side is nearly flat, while the NMOS side rises by about 73 fF per volt of amplitude. Its gates sit at vbn, above the tank common mode, and carry 0.9 of the swing, so the pair is in triode through every trough and its channel capacitance appears across the tank. The tail current moves the amplitude by about 140 mV/mA, and with it this capacitance. The trim code, Rb and a lower tail current each changed the sideband by less than 1.5 dB.
+
+The NMOS pair was narrowed to 15 um, with 0.22 pF coupling caps and the vbn replica scaled to match, and a 76 fF fixed MIM across the tank restores the band. The pair's large-signal conductance is set by the tail current and barely changes with width, while its triode capacitance scales with width. The sideband at tt fell to about -40 dBc, and the rejection is now met at every corner (figures in the README).
+
+Tail mirror in triode while oscillating
+---------------------------------------
+
+The replica holds the core's tail node at 0.25 to 0.3 V at the operating point, but once the core oscillates the coupled NMOS gates swing by about 0.4 V and the pair rectifies, so the tail node falls until the pair's average current matches the mirror's. ``osc`` shows the mirror's drain about 0.1 V above ground while oscillating and ``tail_margin_v`` negative at every corner (-50 mV at ss after the fix below). Widening the mirror (diode 45 um, tail 1350 um) and raising the replica to 0.3 V gained only 10 mV, because the drop during oscillation follows the gate swing rather than the operating point. The mirror therefore runs in shallow triode and the core's current is set partly by the tail node. This is listed in signoff/pending and is not mended yet. A smaller coupling ratio or a replica that tracks the oscillating tail node are the candidates.
+
+Trim range against a2
+---------------------
+
+The dc bench fits a2 over the full swing (plus and minus 0.8 V) with the tank common mode held. Over that window a2/a1 is positive at every trim code and moves by less than 0.01 per volt between codes, so a2 never crosses zero inside the trim range. Over a small window (plus and minus 0.3 V) the first core's a2/a1 did cross zero near code 3. The full-swing figure is dominated by the tank common mode sitting about 0.1 V below the midpoint between the tail node and vdd, so the NMOS side clips first, and a PMOS trim of 6% per step cannot move that. The FM sideband changed by less than 0.2 dB between trim codes, so the trim does not decide the tail-tone FM either. The held code stays at t1 t0 = 1 0.
