@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A directly coupled complementary stack needs 1.3 to 1.8 V at ss, 0 C and 1.14 V, so the tail falls into triode.
      - serious
      - The NMOS pair is cross-coupled through cap_cmim with its gates biased at vbn from a replica, which takes the NMOS gate-source voltage out of the stack.
-     - ``osc`` prints ``tail_margin_v`` at every corner, and ``tune`` reaches ``f_high_ghz`` at ss.
+     - ``osc`` prints ``tail_margin_v`` at every corner, and ``tune`` reaches ``f_high_ghz`` at ss. The margin is negative while oscillating (the tail mirror runs in shallow triode), which signoff/pending lists.
    * - R2
      - At enable, 100 uA must charge 5 to 30 pF of mirror gate, so 90% amplitude comes 52 to 190 ns after enable.
      - serious
@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - An AC-coupled varactor passes 0.6 of the 20 MHz tank common mode, about -35 dBc of sideband.
      - serious
      - The varactor gates sit on the tank, and the well is fed from vtune through Rw with Cw to the coil's centre tap.
-     - ``fm`` prints ``ct_20mhz_mv`` and ``gate_well_20mhz_mv``. The run with the varactor replaced by an equal MIM is recorded in ``failures.rst``.
+     - ``fm`` prints ``ct_20mhz_mv`` and ``gate_well_20mhz_mv``. ``make fm-mim`` replaces the varicaps by equal MIM in both cores: at tt the core's sideband rises to -26.4 dBc and the reference's to -17.2 dBc, so the varactor path is not the main one (``failures.rst``).
    * - R4
      - With the common mode held and the tail current fixed, the smallest-a2/a1 rule always picks an end trim code.
      - serious
      - The DC sweep holds tail, ct and bias at their operating values and drives the coupled NMOS gates with the swing, scaled by the coupling ratio measured at the carrier.
-     - ``dc`` prints ``a2_a1_t0`` to ``a2_a1_t3``, and ``make trim`` adds the FM sideband per code.
+     - ``dc`` prints ``a2_a1_t0`` to ``a2_a1_t3``, and ``make trim`` adds the FM sideband per code. Over the full swing a2/a1 does not change sign across the codes, the two searches disagree, and the FM sideband picked code 1 (``failures.rst``).
    * - R5
      - A high-value varactor bias takes microseconds to settle after enable.
      - serious
-     - No bias resistor on the varactor gates, and a well filter of about 26 ns.
-     - ``startup`` (amplitude and current). The frequency at 50 ns, 200 ns and 1 us after enable is not yet run.
+     - No bias resistor on the varactor gates, and a well filter of about 30 ns.
+     - ``startup`` (amplitude and current), and the ``settle`` bench outside CI: at tt the frequency is 4.7712 GHz 50 ns after enable, 4.7935 GHz at 200 ns and 4.7939 GHz at 1 us, so it settles to within 0.5 MHz by 200 ns. The control logic's settle count must cover this.
    * - R6
      - A four-period FFT reads a -50 dBc sideband as about -41 dBc.
      - moderate

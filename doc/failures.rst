@@ -33,9 +33,27 @@ The NMOS pair was narrowed to 15 um, with 0.22 pF coupling caps and the vbn repl
 Tail mirror in triode while oscillating
 ---------------------------------------
 
-The replica holds the core's tail node at 0.25 to 0.3 V at the operating point, but once the core oscillates the coupled NMOS gates swing by about 0.4 V and the pair rectifies, so the tail node falls until the pair's average current matches the mirror's. ``osc`` shows the mirror's drain about 0.1 V above ground while oscillating and ``tail_margin_v`` negative at every corner (-50 mV at ss after the fix below). Widening the mirror (diode 45 um, tail 1350 um) and raising the replica to 0.3 V gained only 10 mV, because the drop during oscillation follows the gate swing rather than the operating point. The mirror therefore runs in shallow triode and the core's current is set partly by the tail node. This is listed in signoff/pending and is not mended yet. A smaller coupling ratio or a replica that tracks the oscillating tail node are the candidates.
+The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, but once the core oscillates the coupled NMOS gates swing by about 0.4 V and the pair rectifies, so the tail node falls until the pair's average current matches the mirror's. ``osc`` shows the mirror's drain near 0.1 V while oscillating and ``tail_margin_v`` negative at every corner, so the mirror runs in shallow triode. Three attempts were run at ss, the worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tail_margin_v at ss
+     - Rejection at ss
+   * - diode 30 um, tail 900 um, replica at 0.25 V
+     - -59 mV
+     - 12.3 dB
+   * - diode 45 um, tail 1350 um, replica at 0.3 V (kept)
+     - -50 mV
+     - 14.8 dB
+   * - as above, replica at 0.4 V
+     - -42 mV
+     - 12.1 dB
+
+The drop while oscillating follows the gate swing rather than the operating point, so raising the replica buys little and costs FM rejection. The item stays in signoff/pending. A smaller coupling ratio or a replica that tracks the oscillating tail node are the next candidates.
 
 Trim range against a2
 ---------------------
 
-The dc bench fits a2 over the full swing (plus and minus 0.8 V) with the tank common mode held. Over that window a2/a1 is positive at every trim code and moves by less than 0.01 per volt between codes, so a2 never crosses zero inside the trim range. Over a small window (plus and minus 0.3 V) the first core's a2/a1 did cross zero near code 3. The full-swing figure is dominated by the tank common mode sitting about 0.1 V below the midpoint between the tail node and vdd, so the NMOS side clips first, and a PMOS trim of 6% per step cannot move that. The FM sideband changed by less than 0.2 dB between trim codes, so the trim does not decide the tail-tone FM either. The held code stays at t1 t0 = 1 0.
+The dc bench fits a2 over the full swing (plus and minus 0.8 V) with the tank common mode held. Over that window a2/a1 is positive at every trim code (0.647, 0.641, 0.636 and 0.632 per volt for codes 0 to 3 at tt, ``make trim``), so a2 never crosses zero inside the trim range. Over a small window (plus and minus 0.3 V) the first core's a2/a1 did cross zero near code 3. The full-swing figure is dominated by the tank common mode sitting about 0.1 V below the midpoint between the tail node and vdd, so the NMOS side clips first, and a PMOS trim of 6% per step cannot move that. The FM search of ``make trim`` gave -33.2, -36.1, -35.1 and -33.7 dBc for codes 0 to 3. The two do not agree (the dc fit points at code 3), so the FM sideband decides and code 1 (t1 = 0, t0 = 1) is held at every corner.

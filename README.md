@@ -48,7 +48,27 @@ The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors with the kit's models, the lumped coil and estimated wire loads), from `signoff run signoff/bazlc.toml` in a clean clone at commit cc4085a. None is from an extracted layout yet, although several rows name extracted transistors, and the phase-noise figures are estimates.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| frequency at code 4, vtune = vdd/2 | 4.6 to 5.0 | 4.7872 | GHz | tt | 4.7872 | 4.7872 | met |
+| supply current, oscillating | at most 6 | 4.525 | mA | tt | 4.525 | 4.525 | met |
+| lowest frequency over codes and vtune | at most 4.6 | 4.4715 | GHz | ff | 4.3404 | 4.4715 | met |
+| highest frequency over codes and vtune | at least 5 | 5.3095 | GHz | tt | 5.3095 | 5.3324 | met |
+| smallest sub-band overlap | at least 0 | 65.9 | MHz | ss | 65.9 | 93.8 | met |
+| smallest differential peak amplitude, buffer loaded | at least 0.5 | 0.746 | V | ss | 0.746 | 0.846 | met |
+| enable to 90% amplitude | at most 50 | 8.45 | ns | ss | 8.45 | 8.45 | met |
+| phase noise at 1 MHz (estimate) | at most -107 | -113.9 | dBc/Hz | ff | -114.5 | -113.9 | met |
+| phase noise at 1 MHz, stretch (estimate) | at most -114 | -114.5 | dBc/Hz | tt | -114.5 | -114.5 | met |
+| tail-tone FM sideband below the reference core's | at least 10 | 14.0 | dB | ss | 14.0 | 27.9 | met |
+| tail-tone FM rejection, stretch | at least 20 | 27.9 | dB | tt | 27.9 | 27.9 | met |
+| model frequency error | at most 1 | | % | | | | not built |
+| supply pushing (reported only) | none | -229 | MHz/V | tt | -239 | -223 | measured |
+| spread of a2/a1, 20 mismatch samples (reported only) | none | 0.0093 | 1/V | tt | | | measured |
+| logic bench, reset test, flow slack and routing | | | | | | | not built |
+
+The 20 MHz tone of 150 uA gives FM sidebands of -43.3, -30.6 and -32.2 dBc on the complementary core at tt, ss and ff, against -15.5, -16.6 and -15.7 dBc on the NMOS-only reference at the same tail current and amplitude. signoff/pending lists what is not met or not built, including the tail mirror, which runs in shallow triode while the core oscillates.
 
 ## Running
 
