@@ -70,6 +70,10 @@ All figures are from the schematic (transistors with the kit's models, the lumpe
 
 The 20 MHz tone of 150 uA gives FM sidebands of -43.3, -30.6 and -32.2 dBc on the complementary core at tt, ss and ff, against -15.5, -16.6 and -15.7 dBc on the NMOS-only reference at the same tail current and amplitude. signoff/pending lists what is not met or not built, including the tail mirror, which runs in shallow triode while the core oscillates.
 
+![sub-bands](doc/tuning.png)
+
+The plot shows each band code's range over the tuning voltage at the three corners, from the tune bench of the same run. It is made by `python3 doc/plot_tuning.py build/signoff/bazlc/spec/tune doc/tuning.png` after a sign-off run.
+
 ## Running
 
 The work needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
