@@ -28,7 +28,7 @@ renac enh enac 1k
 iref vdd nbias 100u
 rref vdd nbias 1meg
 cref nbias 0 1p
-xdiode nbias nbias 0 0 sg13_lv_nmos w=30u l=1u ng=3
+xdiode nbias nbias 0 0 sg13_lv_nmos w=45u l=1u ng=3
 .ends refdiode
 xd46 nb46 vddr refdiode
 xd48 nb48 vddr refdiode
@@ -83,9 +83,9 @@ option method=gear reltol=1e-4
 
 * bias point
 op
-let tail_margin_v = v(xbac.tail) - v(xbac.src) - @n.xbac.xmt.nsg13_lv_nmos[vdss]
+let tail_margin_v = v(xbac.dt) - @n.xbac.xmt.nsg13_lv_nmos[vdss]
 let pair_margin_v = v(opac) - v(xbac.tail) - @n.xbac.xm1.nsg13_lv_nmos[vdss]
-let switch_drop_mv = v(xbac.src) * 1e3
+let switch_drop_mv = (v(xbac.tail) - v(xbac.dt)) * 1e3
 let gate_bias_v = v(xbac.gp)
 let idd_ma = -i(vsac) * 1e3
 let load_ma = -i(vload) * 1e3 / 6

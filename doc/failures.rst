@@ -50,8 +50,11 @@ The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, 
    * - as above, replica at 0.4 V
      - -42 mV
      - 12.1 dB
+   * - as kept, coupling caps 0.1 pF (0.74 of the swing at the gates)
+     - -43 mV
+     - not run
 
-The drop while oscillating follows the gate swing rather than the operating point, so raising the replica buys little and costs FM rejection. The item stays in signoff/pending. A smaller coupling ratio or a replica that tracks the oscillating tail node are the next candidates.
+While oscillating, the mirror's drain sits near 0.11 V at ss whatever the replica or the coupling ratio (0.106 to 0.115 V at code 4 in the runs above), below the mirror's saturation voltage of about 0.15 V. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection. The supply current at typical (4.5 mA with the buffer and bias) shows that the tail current is still near its operating value, but the tail no longer acts as a stiff current source. The item stays in signoff/pending. A mirror with a lower saturation voltage (shorter and wider, or a low-voltage cascode from the supply headroom the PMOS side leaves) or a replica that tracks the oscillating tail node are the next candidates.
 
 Trim range against a2
 ---------------------

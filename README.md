@@ -117,5 +117,6 @@ The phase-noise figure is an estimate. ngspice has no periodic noise analysis an
 
 - doc/design_review.rst: the review's findings and the bench that covers each
 - doc/failures.rst: design failures met, with cause and fix
+- doc/crossings.rst: runs at the crossings of the supply against the device corners
 
 The reference is M. Rodwell, "Oscillator phase noise", UCSB ECE 145B / 218B notes.
