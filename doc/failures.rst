@@ -54,7 +54,9 @@ The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, 
      - -43 mV
      - not run
 
-While oscillating, the mirror's drain sits near 0.11 V at ss whatever the replica or the coupling ratio (0.106 to 0.115 V at code 4 in the runs above), below the mirror's saturation voltage of about 0.15 V. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection. The supply current at typical (4.5 mA with the buffer and bias) shows that the tail current is still near its operating value, but the tail no longer acts as a stiff current source. The item stays in signoff/pending. A mirror with a lower saturation voltage (shorter and wider, or a low-voltage cascode from the supply headroom the PMOS side leaves) or a replica that tracks the oscillating tail node are the next candidates.
+A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows why. At each trough the conducting NMOS has its gate 0.36 V above vbn and its drain at the trough of the tank (0.20 V), so it is deep in triode and ties the tail node to that trough. The tail node averages 0.13 V with little 2f ripple. The switch drops 18 mV, so the mirror's drain averages 0.11 V against a saturation voltage of 0.14 V, and the mirror still delivers 2.57 mA. The swing grows until its troughs reach the level where the mirror starts to lose current, so in this voltage-limited core the mirror's edge of saturation is what limits the amplitude, and the replica and the coupling ratio cannot move it. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection.
+
+The item stays in signoff/pending. The candidates are a tail current a little lower, so that the core leaves the voltage limit (which the FM rejection must then survive), a wider enable switch (a third of the 18 mV), and a stronger PMOS pair, which raises the tank common mode and with it the troughs.
 
 Trim range against a2
 ---------------------
