@@ -53,10 +53,16 @@ The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, 
    * - as kept, coupling caps 0.1 pF (0.74 of the swing at the gates)
      - -43 mV
      - not run
+   * - as kept, enable switch 240 um
+     - -45 mV
+     - 18.0 dB (19.8 dB at tt)
+   * - as kept, enable switch 240 um and tail 1:27
+     - -25 mV
+     - 13.8 dB (smallest amplitude 0.705 V)
 
 A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows why. At each trough the conducting NMOS has its gate 0.36 V above vbn and its drain at the trough of the tank (0.20 V), so it is deep in triode and ties the tail node to that trough. The tail node averages 0.13 V with little 2f ripple. The switch drops 18 mV, so the mirror's drain averages 0.11 V against a saturation voltage of 0.14 V, and the mirror still delivers 2.57 mA. The swing grows until its troughs reach the level where the mirror starts to lose current, so in this voltage-limited core the mirror's edge of saturation is what limits the amplitude, and the replica and the coupling ratio cannot move it. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection.
 
-The item stays in signoff/pending. The candidates are a tail current a little lower, so that the core leaves the voltage limit (which the FM rejection must then survive), a wider enable switch (a third of the 18 mV), and a stronger PMOS pair, which raises the tank common mode and with it the troughs.
+The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair, which raises the tank common mode and with it the troughs, is the next candidate.
 
 Trim range against a2
 ---------------------
