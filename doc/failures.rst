@@ -59,10 +59,13 @@ The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, 
    * - as kept, enable switch 240 um and tail 1:27
      - -25 mV
      - 13.8 dB (smallest amplitude 0.705 V)
+   * - as kept, PMOS pair 128 um without the core's fixed MIM
+     - -47 mV
+     - not run
 
 A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows why. At each trough the conducting NMOS has its gate 0.36 V above vbn and its drain at the trough of the tank (0.20 V), so it is deep in triode and ties the tail node to that trough. The tail node averages 0.13 V with little 2f ripple. The switch drops 18 mV, so the mirror's drain averages 0.11 V against a saturation voltage of 0.14 V, and the mirror still delivers 2.57 mA. The swing grows until its troughs reach the level where the mirror starts to lose current, so in this voltage-limited core the mirror's edge of saturation is what limits the amplitude, and the replica and the coupling ratio cannot move it. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection.
 
-The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair, which raises the tank common mode and with it the troughs, is the next candidate.
+The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair hardly raises the tank common mode, because the pair runs near weak inversion. What is left is a mirror with a lower saturation voltage, or accepting the mirror's edge as the amplitude limit and stating it in the datasheet.
 
 Trim range against a2
 ---------------------
