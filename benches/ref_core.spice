@@ -1,6 +1,6 @@
 * operating point of the reference
-* The reference's tail node sits near 0.7 V against the core's 0.24 V, and the tail mirror gives 14% more current there, so its reference current is cut to 86 uA to match the core's tail current at every corner.
-.param iref_ref=86u
+* The reference's tail node sits near 0.7 V against the core's 0.13 V while oscillating, and the tail mirror gives about 6% more current there, so its reference current is cut to 81 uA to match the core's tail current within 2.5% at every corner.
+.param iref_ref=81u
 * vdd - 0.1 V puts the varicaps 0.1 V gate over well, close to the core's bias at vdd/2, so both sit on the same part of the c-v curve and tune at a similar slope.
 .param vtune_ref={vdd-0.1}
 
@@ -101,7 +101,7 @@ xload outp outn vdd vss div_load
 
 * amplitude trim
 * The pair's own capacitance stands in for most of the core's fixed capacitance, so no MIM is added here and the varactor's fixed plates are trimmed instead.
-xtrim tp tn vss rppd w=1u l=24u   $ 6.3 kohm brings the swing to the core's at equal tail current
+xtrim tp tn vss rppd w=1u l=17.5u   $ 4.6 kohm brings the swing within 5% of the core's at equal tail current
 
 * estimated wire loads
 cwtp tp vss 40f

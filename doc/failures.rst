@@ -71,3 +71,8 @@ Trim range against a2
 ---------------------
 
 The dc bench fits a2 over the full swing (plus and minus 0.8 V) with the tank common mode held. Over that window a2/a1 is positive at every trim code (0.647, 0.641, 0.636 and 0.632 per volt for codes 0 to 3 at tt, ``make trim``), so a2 never crosses zero inside the trim range. Over a small window (plus and minus 0.3 V) the first core's a2/a1 did cross zero near code 3. The full-swing figure is dominated by the tank common mode sitting about 0.1 V below the midpoint between the tail node and vdd, so the NMOS side clips first, and a PMOS trim of 6% per step cannot move that. The FM search of ``make trim`` gave -33.2, -36.1, -35.1 and -33.7 dBc for codes 0 to 3. The two do not agree (the dc fit points at code 3), so the FM sideband decides and code 1 (t1 = 0, t0 = 1) is held at every corner.
+
+Reference core out of step after the core change
+------------------------------------------------
+
+After the NMOS pair was narrowed and the tail mirror widened, ``char_ref`` at tt showed the reference 9% above the core in amplitude and 6% above it in tail current, outside the 5% that makes the comparison fair. The wider mirror's output depends more on its drain voltage, which is about 0.7 V in the reference and 0.13 V in the oscillating core. The reference's current was cut from 86 to 81 uA and its amplitude trim resistor from 6.3 to 4.6 kohm. ``char_ref`` now gives amplitude ratios of 1.029, 1.049 and 1.047, tail current ratios of 1.005, 1.023 and 0.996, and frequency ratios of 1.004, 1.008 and 0.999 at tt, ss and ff.
