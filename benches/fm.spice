@@ -34,8 +34,19 @@ itr rtail 0 dc 0 sin(0 150u 20meg 100n)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w) v(rp) v(rn)
+
+* one oscillator at a time, so that neither sets the other's time steps
+let high = @vdd[dc]
+set high = $&high
+alter @ven2[pwl] = [ 0 0 1 0 ]
+save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w)
 tran 5p 310n 0 5p
-write fm.raw v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w) v(rp) v(rn)
+write fm_core.raw v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.xvar.w)
+
+alter @ven[pwl] = [ 0 0 1 0 ]
+alter @ven2[pwl] = [ 0 0 1e-10 0 2e-10 $high ]
+save v(rp) v(rn)
+tran 5p 310n 0 5p
+write fm_ref.raw v(rp) v(rn)
 .endc
 .end

@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R7
      - The kit varicap's ratio is near 1.3 with the swing on it, so overlap and Kvco move.
      - moderate
-     - The varactor budget is 415 to 490 fF and the phase-noise terms use the Kvco the tune bench measures.
+     - The varactor budget is 415 to 490 fF, and the phase-noise estimate measures the well node's sensitivity itself rather than assuming a Kvco.
      - ``tune`` prints ``overlap_min_mhz`` and ``kvco_max_mhz_v`` at every corner.
    * - R8
      - An 8 ohm MSB switch and the low code at ss leave little amplitude margin.

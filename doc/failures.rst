@@ -23,6 +23,11 @@ Varactor range and sub-band overlap
 
 The kit varicap alone varies by about 1.4 over the tuning window with the swing on it, and the first cell (two devices of Nx = 10 with 235 fF of fixed MIM) spanned only 73 fF. With a 45 fF LSB step at tt, ``tune`` at ss showed a gap of 7 MHz between adjacent sub-bands. The cell now uses four devices of Nx = 8 with 127 fF of fixed MIM, which spans about 115 fF. At ss the smallest overlap is now 55 MHz, and Kvco rises from about 200 to about 300 MHz/V, which is still inside the 360 MHz/V that the phase-noise budget assumes. Fixed MIM stays in the varactor cell, against the plan's "no fixed MIM", because the varicap's own ratio is too large for the 415 to 490 fF window.
 
+Phase noise of the first cut
+----------------------------
+
+The first phase-noise estimate (``pn``) was -104.3, -106.8 and -105.1 dBc/Hz at tt, ss and ff, against the specification's -107 dBc/Hz. The largest term was the vbn bias (-105.8 dBc/Hz at tt): the replica's noise reached the NMOS gates through a 3 kohm node with 1.9 pF, a pole near 27 MHz, and the first core turned vbn into frequency at -220 MHz/V. vbn draws no DC current, so a 0.5 Mohm rhigh resistor with 9.4 pF now filters it at 34 kHz (-126 dBc/Hz), and the narrow NMOS pair later cut that sensitivity to about -8 MHz/V. The well term (-116.6 dBc/Hz) then limited the stretch row, so Rw was cut from 1.5 to 0.5 kohm and Cw raised from 9.4 to 18.8 pF, which keeps the 30 ns time constant and a 5.3 MHz pole and gives -118.8 dBc/Hz.
+
 Tail-tone FM of the first core
 ------------------------------
 
@@ -76,3 +81,8 @@ Reference core out of step after the core change
 ------------------------------------------------
 
 After the NMOS pair was narrowed and the tail mirror widened, ``char_ref`` at tt showed the reference 9% above the core in amplitude and 6% above it in tail current, outside the 5% that makes the comparison fair. The wider mirror's output depends more on its drain voltage, which is about 0.7 V in the reference and 0.13 V in the oscillating core. The reference's current was cut from 86 to 81 uA and its amplitude trim resistor from 6.3 to 4.6 kohm. ``char_ref`` now gives amplitude ratios of 1.029, 1.049 and 1.047, tail current ratios of 1.005, 1.023 and 0.996, and frequency ratios of 1.004, 1.008 and 0.999 at tt, ss and ff.
+
+Both cores in one transient
+---------------------------
+
+The fm bench first ran the complementary oscillator and the reference in one transient. Retrimming the reference alone moved the complementary core's own sideband from -43.3 to -36.3 dBc at tt and from -30.6 to -29.0 dBc at ss, which no change to the core can explain. The two oscillators share the simulator's time steps, and at these levels (below the AM sideband) the phase read from the crossings follows the step pattern. The bench now runs the two cores one after the other, each with the other's enable low, in two transients of 310 ns. The complementary core's sideband then reads -37.3, -44.7 and -29.4 dBc at tt, ss and ff, and the ss figure agrees with an earlier run of the core alone (-44.4 dBc).
