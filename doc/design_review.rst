@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - An AC-coupled varactor passes 0.6 of the 20 MHz tank common mode, about -35 dBc of sideband.
      - serious
      - The varactor gates sit on the tank, and the well is fed from vtune through Rw with Cw to the coil's centre tap.
-     - ``fm`` prints ``ct_20mhz_mv`` and ``gate_well_20mhz_mv``. ``make fm-mim`` replaces the varicaps by equal MIM in both cores: at tt the core's sideband rises to -26.4 dBc and the reference's to -17.2 dBc, so the varactor path is not the main one (``failures.rst``).
+     - ``fm`` prints ``ct_20mhz_mv`` and ``gate_well_20mhz_mv``. ``make fm-mim`` replaces the varicaps by equal MIM in both cores: at tt the core's sideband rises from -37.3 to -25.7 dBc and the reference's moves from -15.7 to -16.8 dBc, so the varactor partly cancels the core's own path rather than causing it (``failures.rst``).
    * - R4
      - With the common mode held and the tail current fixed, the smallest-a2/a1 rule always picks an end trim code.
      - serious

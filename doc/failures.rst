@@ -33,7 +33,7 @@ Tail-tone FM of the first core
 
 The first core (NMOS pair 60 um, 0.86 pF coupling caps) gave a 20 MHz tail-tone sideband of -19.8 dBc at tt against -15.0 dBc for the NMOS-only reference, a rejection of 4.8 dB where the specification asks for 10 dB (``fm``). The plan expected the varactor to be the main path, but with the varicaps replaced by an equal fixed MIM the sideband was 3 dB worse (-16.9 dBc), so the core itself dominates. Splitting the core's large-signal capacitance showed that the PMOS side is nearly flat, while the NMOS side rises by about 73 fF per volt of amplitude. Its gates sit at vbn, above the tank common mode, and carry 0.9 of the swing, so the pair is in triode through every trough and its channel capacitance appears across the tank. The tail current moves the amplitude by about 140 mV/mA, and with it this capacitance. The trim code, Rb and a lower tail current each changed the sideband by less than 1.5 dB.
 
-The NMOS pair was narrowed to 15 um, with 0.22 pF coupling caps and the vbn replica scaled to match, and a 76 fF fixed MIM across the tank restores the band. The pair's large-signal conductance is set by the tail current and barely changes with width, while its triode capacitance scales with width. The sideband at tt fell to about -40 dBc, and the rejection is now met at every corner (figures in the README).
+The NMOS pair was narrowed to 15 um, with 0.22 pF coupling caps and the vbn replica scaled to match, and a 76 fF fixed MIM across the tank restores the band. The pair's large-signal conductance is set by the tail current and barely changes with width, while its triode capacitance scales with width. The sideband now reads -37.3, -44.7 and -29.4 dBc at tt, ss and ff, and the rejection is met at every corner (figures in the README).
 
 Tail mirror in triode while oscillating
 ---------------------------------------

@@ -48,7 +48,7 @@ The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8
 
 ## Results
 
-All figures are from the schematic (transistors with the kit's models, the lumped coil and estimated wire loads), from `signoff run signoff/bazlc.toml` in a clean clone at commit cc4085a. None is from an extracted layout yet, although several rows name extracted transistors, and the phase-noise figures are estimates.
+All figures are from the schematic (transistors with the kit's models, the lumped coil and estimated wire loads), from `signoff run signoff/bazlc.toml` in a clean clone at commit 98c2b81 (9.7 minutes of CI on 8 cores). None is from an extracted layout yet, although several rows name extracted transistors, and the phase-noise figures are estimates.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,14 +61,14 @@ All figures are from the schematic (transistors with the kit's models, the lumpe
 | enable to 90% amplitude | at most 50 | 8.45 | ns | ss | 8.45 | 8.45 | met |
 | phase noise at 1 MHz (estimate) | at most -107 | -113.9 | dBc/Hz | ff | -114.5 | -113.9 | met |
 | phase noise at 1 MHz, stretch (estimate) | at most -114 | -114.5 | dBc/Hz | tt | -114.5 | -114.5 | met |
-| tail-tone FM sideband below the reference core's | at least 10 | 14.0 | dB | ss | 14.0 | 27.9 | met |
-| tail-tone FM rejection, stretch | at least 20 | 27.9 | dB | tt | 27.9 | 27.9 | met |
+| tail-tone FM sideband below the reference core's | at least 10 | 14.4 | dB | ff | 14.4 | 27.0 | met |
+| tail-tone FM rejection, stretch | at least 20 | 21.6 | dB | tt | 21.6 | 21.6 | met |
 | model frequency error | at most 1 | | % | | | | not built |
 | supply pushing (reported only) | none | -229 | MHz/V | tt | -239 | -223 | measured |
 | spread of a2/a1, 20 mismatch samples (reported only) | none | 0.0093 | 1/V | tt | | | measured |
 | logic bench, reset test, flow slack and routing | | | | | | | not built |
 
-The 20 MHz tone of 150 uA gives FM sidebands of -43.3, -30.6 and -32.2 dBc on the complementary core at tt, ss and ff, against -15.5, -16.6 and -15.7 dBc on the NMOS-only reference at the same tail current and amplitude. signoff/pending lists what is not met or not built, including the tail mirror, which runs in shallow triode while the core oscillates.
+The 20 MHz tone of 150 uA gives FM sidebands of -37.3, -44.7 and -29.4 dBc on the complementary core at tt, ss and ff, against -15.7, -17.7 and -15.1 dBc on the NMOS-only reference, whose tail current is within 2.5% and amplitude within 5% of the core's (``char_ref``). At ss part of the core's advantage comes from the tone dividing into the tail mirror, which sits at the edge of saturation there. The phase-noise estimate at tt is made of a Leeson term of -117.2 dBc/Hz and FM terms of -118.6 dBc/Hz (well node), -126.3 dBc/Hz (tail) and below -150 dBc/Hz (vbn). signoff/pending lists what is not met or not built, including the tail mirror, which runs in shallow triode while the core oscillates.
 
 ![sub-bands](doc/tuning.png)
 
