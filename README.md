@@ -85,14 +85,17 @@ make typ     # whole oscillator at typical: frequency, amplitude, supply current
 make test    # installs the bazlc Python package the bench scripts use, then runs pytest
 ```
 
-Other targets:
+Other runs:
 
-| Target | Runs |
+| Command | Runs |
 |---|---|
 | `make signoff CFG=bazlc` | `signoff run` on signoff/bazlc.toml, every bench at every corner |
 | `make pn CORNER=ss` | the phase-noise estimate at one corner |
 | `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
+| `make fm-mim` | the fm bench on a copy whose varicaps are replaced by equal MIM in both cores (exits non-zero when that copy misses the rejection row, as it does) |
 | `make models` | build/models/svaricap_tlevc.lib from the kit |
+| `signoff sim signoff/bazlc.toml settle --corner tt` | frequency 50 ns, 200 ns and 1 us after enable |
+| `signoff sim extra/crossings.toml BENCH --corner ss_passive_fast` | a bench at a crossing of passives against transistors (doc/crossings.rst) |
 
 CI (.ci/run) builds the models, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 
