@@ -8,22 +8,9 @@ reference core against bazlc: settled frequency, amplitude and tail current at m
 * tank noise seeds the start
 inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 1.7u 0)
 
-* reference at its own tuning voltage, with its own supply and pins
-vddr vsupr 0 {vdd}
-rddr vsupr vddr 0.1
-irefr aux irefr {iref_ref}
-rrefr aux irefr 1meg
-crefr irefr 0 1p
-venr enpr 0 pwl(0 0 {ton} 0 {ton+100p} {vdd})
-renr enpr enr 500
-rb0r 0 b0r 500
-rb1r 0 b1r 500
-vb2r b2pr 0 dc {vdd}
-rb2r b2pr b2r 500
-vtnr vtunepr 0 dc {vtune_ref}
-rtnr vtunepr vtuner 1k
-xref tpr tnr tailr irefr enr b0r b1r b2r vtuner vddr 0 ref_core
-inoiser tpr tnr dc 0 trrandom(1 10p 0 1.7u 0)
+* reference at its own tuning voltage
+.include benches/ref_harness.spice
+inoiser rp rn dc 0 trrandom(1 10p 0 1.7u 0)
 
 * second reference at vdd/2
 vddm vsupm 0 {vdd}
@@ -31,10 +18,10 @@ rddm vsupm vddm 0.1
 irefm aux irefm {iref_ref}
 rrefm aux irefm 1meg
 crefm irefm 0 1p
-renm enpr enm 500
+renm en2p enm 500
 rb0m 0 b0m 500
 rb1m 0 b1m 500
-rb2m b2pr b2m 500
+rb2m rb2p b2m 500
 vtnm vtunepm 0 dc {vdd/2}
 rtnm vtunepm vtunem 1k
 xmid tpm tnm tailm irefm enm b0m b1m b2m vtunem vddm 0 ref_core
@@ -43,10 +30,10 @@ inoisem tpm tnm dc 0 trrandom(1 10p 0 1.7u 0)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xdut.tp) v(xdut.tn) v(tpr) v(tnr) v(tpm) v(tnm) @n.xdut.xtail.xse.nsg13_lv_nmos[ids] @n.xref.xtail.xse.nsg13_lv_nmos[ids]
+save v(xdut.tp) v(xdut.tn) v(rp) v(rn) v(tpm) v(tnm) @n.xdut.xtail.xse.nsg13_lv_nmos[ids] @n.xref.xtail.xse.nsg13_lv_nmos[ids]
 tran 2p 100n 0 2p
 let vcore = v(xdut.tp) - v(xdut.tn)
-let vref = v(tpr) - v(tnr)
+let vref = v(rp) - v(rn)
 let vmid = v(tpm) - v(tnm)
 
 * core, after its well filter has settled

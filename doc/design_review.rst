@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. Each finding below is carried with its failing case, its severity, the fix taken into the design and the bench, test or run that covers it. Where simulation later showed the fix itself to be wrong, the table says so and ``failures.rst`` has the note.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. Each finding below is carried with its failing case, its severity, the fix taken into the design and the bench, test or run that covers it. Where simulation later showed the fix itself to be wrong, the table says so and ``failures.rst`` has the note. Every figure quoted here is from the schematic, at tt, from the bench or make target that the row names.
 
 .. list-table::
    :header-rows: 1

@@ -86,3 +86,13 @@ Both cores in one transient
 ---------------------------
 
 The fm bench first ran the complementary oscillator and the reference in one transient. Retrimming the reference alone moved the complementary core's own sideband from -43.3 to -36.3 dBc at tt and from -30.6 to -29.0 dBc at ss, which no change to the core can explain. The two oscillators share the simulator's time steps, and at these levels (below the AM sideband) the phase read from the crossings follows the step pattern. The bench now runs the two cores one after the other, each with the other's enable low, in two transients of 310 ns. The complementary core's sideband then reads -37.3, -44.7 and -29.4 dBc at tt, ss and ff, and the ss figure agrees with an earlier run of the core alone (-44.4 dBc).
+
+Operating points that fell back to a transient
+----------------------------------------------
+
+In the first full sign-off run, signoff noted that the operating point of osc, tune and startup at ss and ff, and of two dc mismatch samples, converged only through ngspice's transient fallback. With en low the core's tail node has no DC path, and the push bench at ss then failed its frequency measure. The harness and the dc bench now set ``.option rshunt=1e10``, which puts 10 Gohm from every node to ground (0.1 nA at 1 V) and gives the floating node a DC path. No later run shows the fallback.
+
+Bench faults found on the way
+-----------------------------
+
+The tank-noise source that seeds typ and settle was sized at 52 nA instead of 1.7 uA: the square root of the 50 GHz bandwidth of a 10 ps trrandom source was taken as 7071 instead of 2.2e5. It changed only how fast the oscillation started, and both benches now use 1.7 uA. ``char_buffer`` still probed the node of the old source-side enable switch and fed its bias diode as the old 30 um diode, so after the tail change it reported 2.45 mA of buffer current. Both were corrected; at tt it now reads 1.52 mA.

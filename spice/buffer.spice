@@ -22,6 +22,6 @@ xrln vdd outn vss rppd w=2u l=3u    $ same as xrlp
 * switched tail
 * The switch sits at the mirror's drain so that enable does not pull charge out of nbias, which the core's tail shares.
 xmt dt nbias vss vss sg13_lv_nmos w=675u l=1u ng=45    $ 15 times the w=45u ng=3 bias diode, 1.5 mA from 100 uA
-xmen tail en dt vss sg13_lv_nmos w=150u l=0.13u ng=30    $ 6 mV on, no wider because its leakage sets the off current at ff and 110 C
+xmen tail en dt vss sg13_lv_nmos w=150u l=0.13u ng=30    $ about 13 mV on at 1.5 mA, no wider because its leakage sets the off current at ff and 110 C
 
 .ends buffer
