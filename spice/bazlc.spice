@@ -6,11 +6,12 @@ xvar tp tn vtune ct vss varactor
 xbank tp tn b0 b1 b2 vdd vss bank
 xbuf tp tn outp outn nbias en vdd vss buffer
 
-* estimated wire loads
-cwtp tp vss 80f
-cwtn tn vss 80f
-cwct ct vss 30f
-cwtail tail vss 40f
-cwop outp vss 15f
-cwon outn vss 15f
+* estimated loads of the rails between cells, at about 0.1 fF/um of 2 um upper metal
+* the floor plan puts the coil above the core, with varactor and bank beside the tank rails and the tail cell below the core
+cwtp tp vss 30f    $ tank rail from the core to coil, varactor, bank and buffer, about 300 um
+cwtn tn vss 30f    $ as cwtp
+cwct ct vss 10f    $ coil's centre tap to the varactor, about 100 um
+cwtail tail vss 5f    $ core to tail cell, about 50 um
+cwop outp vss 15f    $ buffer to the divider's input
+cwon outn vss 15f    $ as cwop
 .ends bazlc
