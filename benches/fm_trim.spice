@@ -5,31 +5,31 @@ bazlc trim search: tail-tone fm sideband at each balance trim code
 .include benches/harness.spice
 
 ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
-itone xdut.tail 0 dc 0 sin(0 150u 20meg 100n)
+itone xdut.tail 0 dc 0 sin(0 150u 20meg 0)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 save v(xdut.tp) v(xdut.tn)
 let high = @vdd[dc]
 set high = $&high
 
-alter vt0 dc = 0
-alter vt1 dc = 0
-tran 5p 310n 0 5p
+alter @vt0[pwl] = [ 0 0 1 0 ]
+alter @vt1[pwl] = [ 0 0 1 0 ]
+tran 5p 450n 0 5p
 write fm_t0.raw v(xdut.tp) v(xdut.tn)
 
-alter vt0 dc = $high
-tran 5p 310n 0 5p
+alter @vt0[pwl] = [ 0 $high 1 $high ]
+tran 5p 450n 0 5p
 write fm_t1.raw v(xdut.tp) v(xdut.tn)
 
-alter vt0 dc = 0
-alter vt1 dc = $high
-tran 5p 310n 0 5p
+alter @vt0[pwl] = [ 0 0 1 0 ]
+alter @vt1[pwl] = [ 0 $high 1 $high ]
+tran 5p 450n 0 5p
 write fm_t2.raw v(xdut.tp) v(xdut.tn)
 
-alter vt0 dc = $high
-tran 5p 310n 0 5p
+alter @vt0[pwl] = [ 0 $high 1 $high ]
+tran 5p 450n 0 5p
 write fm_t3.raw v(xdut.tp) v(xdut.tn)
 .endc
 .end

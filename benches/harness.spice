@@ -14,19 +14,21 @@ cref iref 0 1p
 * static pins through 500 ohm
 ven enp 0 pwl(0 0 {ton} 0 {ton+100p} {vdd})
 ren enp en 500
-vb0 b0p 0 dc {code0*vdd}
+vb0 b0p 0 pwl(0 {code0*vdd} 1 {code0*vdd})
 rb0 b0p b0 500
-vb1 b1p 0 dc {code1*vdd}
+vb1 b1p 0 pwl(0 {code1*vdd} 1 {code1*vdd})
 rb1 b1p b1 500
-vb2 b2p 0 dc {code2*vdd}
+vb2 b2p 0 pwl(0 {code2*vdd} 1 {code2*vdd})
 rb2 b2p b2 500
-vt0 t0p 0 dc {trim0*vdd}
+vt0 t0p 0 pwl(0 {trim0*vdd} 1 {trim0*vdd})
 rt0 t0p t0 500
-vt1 t1p 0 dc {trim1*vdd}
+vt1 t1p 0 pwl(0 {trim1*vdd} 1 {trim1*vdd})
 rt1 t1p t1 500
 
 * tuning voltage from a loop filter's 1 kohm
-vtn vtunep 0 dc {vtune}
+* vtstep adds a step for benches that change vtune during a run, and is zero otherwise.
+vtn vtunep vtstep dc {vtune}
+vtstep vtstep 0 pwl(0 0 1 0)
 rtn vtunep vtune 1k
 
 xdut vdd 0 iref en b0 b1 b2 t0 t1 vtune outp outn bazlc

@@ -7,6 +7,12 @@ bazlc across the band: amplitude, buffer swing and tail headroom
 * differential kick to start
 ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 
+* copy of the core's tail mirror at the running gate bias, for its saturation voltage
+* The extracted tail has renumbered devices, so its own mirror cannot be probed by name.
+enb nbcopy 0 xdut.nbias 0 1
+vdcopy dcopy 0 0.12
+xmcopy dcopy nbcopy 0 0 sg13_lv_nmos w=1350u l=1u ng=90
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -23,14 +29,14 @@ let vbuf = v(outp) - v(outn)
 meas tran a0 pp vdiff from=20n to=35n
 meas tran o0 pp vbuf from=20n to=35n
 meas tran d0 avg v(xdut.xtail.dt) from=20n to=35n
-let s0 = @n.xdut.xtail.xmt.nsg13_lv_nmos[vdss]
+let s0 = @n.xmcopy.nsg13_lv_nmos[vdss]
 set amp0 = "$&a0"
 set buf0 = "$&o0"
 let m0 = d0 - s0
 set mar0 = "$&m0"
 
 * code 4, mid tuning
-alter vb2 dc = $high
+alter @vb2[pwl] = [ 0 $high 1 $high ]
 alter vtn dc = 0.6
 tran 5p 35n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
@@ -38,15 +44,15 @@ let vbuf = v(outp) - v(outn)
 meas tran a4 pp vdiff from=20n to=35n
 meas tran o4 pp vbuf from=20n to=35n
 meas tran d4 avg v(xdut.xtail.dt) from=20n to=35n
-let s4 = @n.xdut.xtail.xmt.nsg13_lv_nmos[vdss]
+let s4 = @n.xmcopy.nsg13_lv_nmos[vdss]
 set amp4 = "$&a4"
 set buf4 = "$&o4"
 let m4 = d4 - s4
 set mar4 = "$&m4"
 
 * code 7, high-capacitance end
-alter vb1 dc = $high
-alter vb0 dc = $high
+alter @vb1[pwl] = [ 0 $high 1 $high ]
+alter @vb0[pwl] = [ 0 $high 1 $high ]
 alter vtn dc = $low
 tran 5p 35n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
@@ -54,7 +60,7 @@ let vbuf = v(outp) - v(outn)
 meas tran a7 pp vdiff from=20n to=35n
 meas tran o7 pp vbuf from=20n to=35n
 meas tran d7 avg v(xdut.xtail.dt) from=20n to=35n
-let s7 = @n.xdut.xtail.xmt.nsg13_lv_nmos[vdss]
+let s7 = @n.xmcopy.nsg13_lv_nmos[vdss]
 let m7 = d7 - s7
 
 let amps = vector(3)

@@ -8,7 +8,7 @@ ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 save v(xdut.tp) v(xdut.tn)
 let nominal = @vdd[dc]
 let low = nominal - 0.06
@@ -17,20 +17,20 @@ set high = $&high
 
 * low supply
 alter vdd dc = $&low
-tran 5p 40n 0 5p
+tran 5p 280n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
-meas tran ta when vdiff=0 rise=1 from=25n
-meas tran tb when vdiff=0 rise=61 from=25n
-let f = 60/(tb-ta)
+meas tran ta when vdiff=0 rise=1 from=252n
+meas tran tb when vdiff=0 rise=121 from=252n
+let f = 120/(tb-ta)
 set flow = $&f
 
 * high supply
 alter vdd dc = $high
-tran 5p 40n 0 5p
+tran 5p 280n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
-meas tran ta when vdiff=0 rise=1 from=25n
-meas tran tb when vdiff=0 rise=61 from=25n
-let f = 60/(tb-ta)
+meas tran ta when vdiff=0 rise=1 from=252n
+meas tran tb when vdiff=0 rise=121 from=252n
+let f = 120/(tb-ta)
 let mhz_per_v = (f - $flow) / 0.12 / 1e6
 echo "mhz_per_v = $&mhz_per_v"
 .endc

@@ -83,6 +83,10 @@ xd2r r2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ as xd0l
 xr2l l2 n2 vss rppd w=0.5u l=48u   $ as xr0l
 xr2r r2 n2 vss rppd w=0.5u l=48u   $ as xr0l
 
+* fixed part
+xcfa tp tn cap_cmim w=3.2u l=3.2u   $ 15 fF, with xcfb half the core's bank's fixed part, so both move down together
+xcfb tn tp cap_cmim w=3.2u l=3.2u   $ reversed, one bottom plate on each node
+
 .ends ref_bank
 
 .subckt ref_core tp tn tail iref en b0 b1 b2 vtune vdd vss

@@ -9,18 +9,19 @@ inoise xdut.tp xdut.tn dc 0 trrandom(1 10p 0 1.7u 0)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 save v(xdut.tp) v(xdut.tn) i(vdd)
-tran 5p 100n 0 5p
+
+* window from 250 ns after enable, past seven time constants of the well filter
+tran 5p 280n 0 5p
 let vdiff = v(xdut.tp) - v(xdut.tn)
+meas tran vmax max vdiff from=252n to=280n
+meas tran vmin min vdiff from=252n to=280n
+meas tran ta when vdiff=0 rise=1 from=252n
+meas tran tb when vdiff=0 rise=121 from=252n
+meas tran iavg avg i(vdd) from=252n to=280n
 
-meas tran vmax max vdiff from=85n to=100n
-meas tran vmin min vdiff from=85n to=100n
-meas tran ta when vdiff=0 rise=1 from=85n
-meas tran tb when vdiff=0 rise=61 from=85n
-meas tran iavg avg i(vdd) from=85n to=100n
-
-let f0_ghz = 60/(tb-ta)/1e9
+let f0_ghz = 120/(tb-ta)/1e9
 let vdiff_v = (vmax-vmin)/2
 let idd_ma = -iavg*1e3
 echo "f0_ghz = $&f0_ghz"

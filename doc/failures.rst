@@ -16,7 +16,7 @@ With the vbn replica holding its source at 0.2 V, the tail mirror at tt kept onl
 Kit varicap above 60 C
 ----------------------
 
-Every bench with the varactor stopped at ff (110 C) with NaN in AC and "timestep too small" in transient on the varicap's well diode. The kit's sg13_hv_svaricap models that diode with vj = 0.1 V, and ngspice's default junction temperature scaling drives the junction potential below zero above about 60 C. ``make models`` writes build/models/svaricap_tlevc.lib, the kit's subcircuit with ``tlevc = 1`` on that one diode and the name sg13_hv_svaricap_tlevc, and the varactor cell uses it at every corner. The file is made from the kit at build time and is not committed.
+Every bench with the varactor stopped at ff (110 C) with NaN in AC and "timestep too small" in transient on the varicap's well diode. The kit's sg13_hv_svaricap models that diode with vj = 0.1 V, and ngspice's default junction temperature scaling drives the junction potential below zero above about 60 C. ``make models`` writes build/models/svaricap_tlevc.lib, the kit's subcircuit with ``tlevc = 1`` on that one diode, and both cores use it at every corner (under which names is told in the note on LVS below). The file is made from the kit at build time and is not committed.
 
 Varactor range and sub-band overlap
 -----------------------------------
@@ -72,10 +72,34 @@ A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows
 
 The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair hardly raises the tank common mode, because the pair runs near weak inversion. What is left is a mirror with a lower saturation voltage, or accepting the mirror's edge as the amplitude limit and stating it in the datasheet.
 
-Trim range against a2
----------------------
+Balance out of reach of the trim
+--------------------------------
 
-The dc bench fits a2 over the full swing (plus and minus 0.8 V) with the tank common mode held. Over that window a2/a1 is positive at every trim code (0.647, 0.641, 0.636 and 0.632 per volt for codes 0 to 3 at tt, ``make trim``), so a2 never crosses zero inside the trim range. Over a small window (plus and minus 0.3 V) the first core's a2/a1 did cross zero near code 3. The full-swing figure is dominated by the tank common mode sitting about 0.1 V below the midpoint between the tail node and vdd, so the NMOS side clips first, and a PMOS trim of 6% per step cannot move that. The FM search of ``make trim`` gave -33.2, -36.1, -35.1 and -33.7 dBc for codes 0 to 3. The two do not agree (the dc fit points at code 3), so the FM sideband decides and code 1 (t1 = 0, t0 = 1) is held at every corner.
+The first dc bench held the tank common mode, the tail node and vbn at the quiescent operating point (0.593, 0.219 and 1.037 V at tt), but while the core oscillates the common mode sits near 0.68 V and the tail node near 0.19 V. Over plus and minus 0.8 V it gave a2/a1 of 0.647 to 0.632 per volt, so a2 never crossed zero inside the trim range. The bench now steps the trim code every 25 ns in one oscillating run, takes each code's own averages of ct and the tail node, and sweeps the core about them, with vbn at the enabled operating point (its 4.7 us filter is still recovering from the enable step in any short run, and at rest no DC flows through the gate resistors).
+
+About each code's own averages, a2/a1 is still positive at every code. To find how far balance lies, the sweep was repeated outside CI at tt on the schematic (decks in build/, not kept), each point with its own oscillating averages from a 70 ns run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ct average
+     - Amplitude
+     - a2/a1
+   * - trim codes 0 to 3 as built
+     - 0.678 to 0.692 V
+     - 0.855 to 0.867 V
+     - 0.477 to 0.457 /V
+   * - ideal current into ct of 0.5, 1.0, 1.5, 2.0 and 2.5 mA (code 1)
+     - 0.716 to 0.829 V
+     - 0.805, 0.740, 0.653, 0.511 V, then no oscillation
+     - 0.384, 0.292, 0.156, 0.008 and -0.076 /V
+   * - PMOS pair 1.25, 1.5 and 2 times as wide (code 1)
+     - 0.705 to 0.746 V
+     - 0.858 to 0.836 V
+     - 0.448, 0.431 and 0.397 /V
+
+a2 crosses zero near 2.0 mA of current into ct, where the amplitude has fallen to 0.51 V, and beyond twice the PMOS width. Both lie far outside what a trim can reach without costing the top band (0.5 mA, or 30% of the PMOS width), so no wider trim was built. Sweeps with the other two knobs held the same averages: vbn 0.1 V lower gives 0.377 /V and 0.1 V higher 0.598 /V, and a coupling ratio of 1.0 in place of 0.87 gives 0.425 /V, each with a smaller a1. Balance is recorded as out of reach in signoff/pending, and the trim code is chosen by the FM sideband (``make trim``), which is the figure the balance exists for.
 
 Reference core out of step after the core change
 ------------------------------------------------
@@ -96,3 +120,25 @@ Bench faults found on the way
 -----------------------------
 
 The tank-noise source that seeds typ and settle was sized at 52 nA instead of 1.7 uA: the square root of the 50 GHz bandwidth of a 10 ps trrandom source was taken as 7071 instead of 2.2e5. It changed only how fast the oscillation started, and both benches now use 1.7 uA. ``char_buffer`` still probed the node of the old source-side enable switch and fed its bias diode as the old 30 um diode, so after the tail change it reported 2.45 mA of buffer current. Both were corrected; at tt it now reads 1.52 mA.
+
+Dummies on the tank nodes in the drawn core
+-------------------------------------------
+
+The first drawn core ended its NMOS pair with dummy fingers tied to tp and tn, sharing the pair's outer drains. Magic gave each of these shorted dummies the whole diffusion of its node a second time (32 pm2 and 0.33 mm of perimeter on tp), so the netlist that signoff simulates held a junction of that size from each tank node to vss (``signoff run signoff/core.toml``, pex of core). The dummies are now segments of their own, one finger pitch from the pair and tied to vss (vdd in the PMOS rows), where such a junction sits between the supplies. The pair keeps its pitch because the gap between two segments is exactly one missing finger.
+
+Varicap model name and LVS
+--------------------------
+
+With sg13_hv_svaricap_tlevc in spice/varactor.spice, LVS of the drawn varactor failed before comparing anything: signoff reported that xvar1 to xvar4 use a model that is neither a defined subcircuit nor a device of the kit. Its LVS and its check of an extracted netlist know the kit's varicap only by the name sg13_hv_svaricap. Writing the patched subcircuit under the kit's name as well did not work, because every corner header that signoff writes loads the kit's own sg13g2_svaricaphv_mod.lib (through cornerMOShv.lib) before the project's includes, and ngspice keeps the first definition ("redefinition of .subckt sg13_hv_svaricap, ignored"). The varactor then ran on the unpatched well diode, and tune at ff stopped with "timestep too small" on xvar1's dsubw. A copy of the patched subcircuit nested inside the varactor's netlist was also refused by ngspice.
+
+The schematic therefore keeps sg13_hv_svaricap_tlevc, and every simulation of both cores uses the patched model. For signoff/core.toml alone, ``make layout`` writes build/lvs/varactor.spice and build/lvs/varactor_extracted.spice, copies of the schematic and of the varactor's netlist that differ only in naming the varicaps as the kit does, and LVS compares the drawn cell with that copy. typ at ff now reads 4.922 GHz with no redefinition in its log.
+
+Varicap capacitance counted twice
+---------------------------------
+
+Magic cannot extract sg13_hv_svaricap, but it still finds capacitance inside the device: 10.75 fF between the two gate combs of one varicap and 5.6 fF from each comb to the well. The kit's model already holds the comb coupling (ck_g12, 12.4 fF per device at w = 9.74 um and Nx = 8), so keeping all of Magic's capacitance added about 43 fF across the tank. layout/varactor_extracted.py extracts one varicap alone and takes its capacitance off each of the four, which leaves 209 fF of wiring against Magic's 306 fF.
+
+Extracted fingers and the kit's multi-finger model
+--------------------------------------------------
+
+Magic writes every finger of a drawn transistor as a device of its own, with ng = 1. The kit's PSP model adds a fixed edge capacitance to each instance that its ng parameter does not multiply: at the PMOS pair's bias, sixteen separate 6 um devices carry 130 fF of gate capacitance, one device of w = 96u with ng = 16 carries 112 fF, and one of ng = 1 at the same width 113 fF (AC at 4.8 GHz, outside CI). Simulated as Magic wrote it, the extracted core and tail put about 1.3% more frequency error into typ than the layout warrants: 4.8007 GHz against 4.8638 GHz with the fingers merged (tt, the same deck and wire loads; the schematic gives 4.8557 GHz). The per-finger netlist also made each transient about 2.5 times slower, because the tail mirror alone became 98 instances. The poly ends that this edge term stands for are already in Magic's own parasitic capacitors, and the kit calibrates a drawn multi-finger device as one instance with ng, as the schematic writes it. layout/merged.py therefore merges fingers with the same model, length, gate, bulk and pair of source and drain nets into one device, summing widths, finger counts, junction areas and perimeters on their own sides, and keeps every parasitic capacitor. signoff/bazlc.toml simulates those netlists (``extracted``), and signoff checks that they match the schematic and hold Magic's capacitance. signoff/core.toml keeps Magic's own netlists for its DRC, LVS and tail row.

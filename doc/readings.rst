@@ -1,0 +1,73 @@
+Readings
+========
+
+Every frequency and sideband figure is read from a transient of the whole oscillator. Two things set how far such a reading can be trusted: the integration step, and how long the oscillator has run since its tank common mode last moved. This page gives the runs that fixed both for the benches. They were made outside CI, at tt on the schematic unless a row says otherwise, with decks kept in build/ only.
+
+Time step
+---------
+
+Frequency benches integrate with ``method=trap`` and a 5 ps maximum step. The convergence run is typ at code 4 and vtune = vdd/2, read over 120 cycles from 250 ns after enable, with the step halved three times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - trap f0 (GHz)
+     - Change
+     - gear f0 (GHz)
+     - Change
+   * - 5 ps
+     - 4.79920
+     -
+     - 4.79448
+     -
+   * - 2.5 ps
+     - 4.80089
+     - +0.035%
+     - 4.79767
+     - +0.066%
+   * - 1.25 ps
+     - 4.80195
+     - +0.022%
+     - 4.80071
+     - +0.063%
+   * - 0.625 ps
+     - 4.80229
+     - +0.007%
+     -
+     -
+
+Both methods pass the halving check (less than 0.1%) at 5 ps, but gear moves by the same amount at every halving, while trap converges, and at 5 ps it lies 0.07% below its own limit against 0.2% for gear at the same cost (150,000 points in 300 ns, about 170 s). The halving from 5 to 2.5 ps with trap moved f0 by 0.034% at ss and 0.036% at ff as well. Amplitude benches (osc, startup) and the operating averages of the dc bench keep gear, which damps the start-up kick and is not used for a frequency.
+
+Windows after enable and after a change
+---------------------------------------
+
+After enable the tank common mode steps down by about 0.3 V, and the varactor's well, coupled to it through Cw, relaxes back to vtune through Rw and the loop filter's 1 kohm with a time constant near 37 ns. The same typ run read 6.2 MHz low at 85 ns, 0.7 MHz low at 150 ns and 0.03 MHz low at 250 ns. Every frequency and sideband window therefore starts at least 250 ns after enable.
+
+Within a run, a change of band code moves the frequency as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (tt, vtune 0.2 V)
+     - 6 ns after
+     - 25 ns
+     - 50 ns
+     - 70 ns
+   * - code 0 to 4 (MSB on)
+     - +0.91 MHz
+     - +0.50 MHz
+     - +0.19 MHz
+     - +0.06 MHz
+   * - code 4 to 7 (two bits on)
+     - +0.26 MHz
+     - +0.16 MHz
+     - +0.06 MHz
+     - +0.02 MHz
+   * - code 7 to 3 (MSB off)
+     - -18.6 MHz
+     - -6.3 MHz
+     - -1.5 MHz
+     - -0.3 MHz
+
+A bit switched on settles within a few nanoseconds, because its switch pulls the plates down hard. A bit switched off settles with its plates' 25 kohm bias and their capacitance, a time constant near 18 ns, so the frequency needs about 75 ns to come within 0.3 MHz. The tune bench walks the codes in chains that switch bits on (0, 1, 3, 7, then 2, 6, then 4, 5), allows 75 ns after each of the two steps that switch a bit off and 220 ns after the vtune step, and reads each code over the last 10 ns before the next change. The control logic's settle count must cover the slower of these after a band change.

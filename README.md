@@ -32,7 +32,7 @@ The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cro
 | coil | spice/coil.lib | tp tn ct |
 | bazlc (top level, with estimated wire loads) | spice/bazlc.spice | vdd vss iref en b0 b1 b2 t0 t1 vtune outp outn |
 
-The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8 GHz), because the kit has no inductor model. The varactor uses sg13_hv_svaricap_tlevc, which `make models` writes from the kit's varicap with one change to its well diode (doc/failures.rst).
+The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8 GHz), because the kit has no inductor model. The varicaps of both cores use sg13_hv_svaricap_tlevc, which `make models` writes from the kit's varicap with one change to its well diode (doc/failures.rst). LVS knows the varicap only by the kit's name, so signoff/core.toml compares the drawn varactor with a copy of the schematic that uses that name.
 
 ## Pins
 
@@ -94,10 +94,12 @@ Other runs:
 | `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
 | `make fm-mim` | the fm bench on a copy whose varicaps are replaced by equal MIM in both cores (exits non-zero when that copy misses the rejection row, as it does) |
 | `make models` | build/models/svaricap_tlevc.lib from the kit |
+| `make layout` | build/layout/core.gds, tail.gds and varactor.gds from layout/core.py, and the varactor's netlist build/layout/varactor_extracted.spice |
+| `make doc/core_layout.png` | the plot of the drawn core |
 | `signoff sim signoff/bazlc.toml settle --corner tt` | frequency 50 ns, 200 ns and 1 us after enable |
 | `signoff sim extra/crossings.toml BENCH --corner ss_passive_fast` | a bench at a crossing of passives against transistors (doc/crossings.rst) |
 
-CI (.ci/run) builds the models, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+CI (.ci/run) builds the models and the layouts, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 
 ## Benches
 
