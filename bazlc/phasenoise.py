@@ -74,6 +74,115 @@ def power_sum_dbc(terms):
     return _db(sum(10 ** (term / 10) for term in terms))
 
 
+def rising_crossings(time, values):
+    """Times at which a sampled waveform crosses zero upwards, by linear interpolation."""
+    time, values = _samples(time, values)
+    rising = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    slope = (values[rising + 1] - values[rising]) / (time[rising + 1] - time[rising])
+    return time[rising] - values[rising] / slope
+
+
+def crossing_frequency(crossings):
+    """Frequency from a least-squares line through successive crossing times."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 3:
+        raise PhaseNoiseError("a frequency needs at least three crossings")
+    if not (np.all(np.isfinite(crossings)) and np.all(np.diff(crossings) > 0)):
+        raise PhaseNoiseError("crossing times must be finite and rise")
+    period = np.polyfit(np.arange(crossings.size), crossings, 1)[0]
+    return 1 / period
+
+
+def mean_between(time, values, start, stop):
+    """Time average of a sampled waveform from start to stop, interpolating at both ends."""
+    time, values = _samples(time, values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise PhaseNoiseError(f"{start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def state_fit(samples, slow):
+    """Each state's frequency with its slow states taken out, and the slopes against them.
+
+    samples are short windows, each a dict with the state it belongs to, its
+    frequency and the mean of every slow state named in slow.  Within a state
+    the push is fixed and only the slow states move (the well filter relaxing
+    after a step of the tank's common mode), so the model is a frequency of its
+    own for every state plus one slope for each slow state, fitted by least
+    squares.
+    Returns the states' frequencies at zero slow states, the slopes, and the
+    rms residual in Hz.
+    """
+    states = sorted({sample["state"] for sample in samples})
+    if len(samples) < len(states) + len(slow) + 2:
+        raise PhaseNoiseError(f"{len(samples)} windows are too few for {len(states)} states and {len(slow)} slopes")
+    matrix = np.zeros((len(samples), len(states) + len(slow)))
+    frequency = np.empty(len(samples))
+    for row, sample in enumerate(samples):
+        matrix[row, states.index(sample["state"])] = 1
+        matrix[row, len(states):] = [sample[name] for name in slow]
+        frequency[row] = sample["frequency"]
+    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(frequency))):
+        raise PhaseNoiseError("windows hold non-finite values")
+    # each slope needs its slow state to move within states, and apart from the others
+    if slow:
+        values = matrix[:, len(states):]
+        means = matrix[:, :len(states)] @ np.linalg.lstsq(matrix[:, :len(states)], values, rcond=None)[0]
+        spread = values - means
+        scale = np.sqrt(np.mean(spread**2, axis=0))
+        if np.any(scale <= 1e-9 * np.abs(values).max(axis=0)) or np.linalg.matrix_rank(spread / scale) < len(slow):
+            raise PhaseNoiseError("the slow states do not move within states apart enough to give their slopes")
+    solution, *_ = np.linalg.lstsq(matrix, frequency, rcond=None)
+    residual = frequency - matrix @ solution
+    return (dict(zip(states, solution[:len(states)].tolist())), dict(zip(slow, solution[len(states):].tolist())),
+            float(np.sqrt(np.mean(residual**2))))
+
+
+def sensitivity(up, down, slopes=None):
+    """Frequency per unit of push from two pushed windows, with slow states taken out.
+
+    up and down hold each window's frequency, push and the slow states named
+    in slopes.  A slow state that settles to the same value whatever the push
+    has its difference between the windows times its slope (Hz per unit of
+    that state) taken out.
+    """
+    slopes = slopes or {}
+    names = ["frequency", "push", *slopes]
+    values = [up[name] for name in names] + [down[name] for name in names] + list(slopes.values())
+    if not all(math.isfinite(value) for value in values):
+        raise PhaseNoiseError(f"non-finite value among {values}")
+    if up["push"] == down["push"]:
+        raise PhaseNoiseError("the two windows have the same push")
+    shift = up["frequency"] - down["frequency"]
+    for name, slope in slopes.items():
+        shift -= slope * (up[name] - down[name])
+    return shift / (up["push"] - down["push"])
+
+
+def inductance_from_admittance(frequency, admittance):
+    """Tank inductance from a least-squares fit of w Im(Y) = w^2 C - 1/L over a sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    frequency, _ = _sweep(frequency, np.abs(admittance))
+    omega = 2 * math.pi * frequency
+    slope, intercept = np.polyfit(omega**2, omega * admittance.imag, 1)
+    if not (slope > 0 and intercept < 0):
+        raise PhaseNoiseError("the sweep does not look like a parallel LC tank")
+    return -1 / intercept
+
+
+def spectrum_at(axis, values, frequency):
+    """A density at one frequency of its sweep, which must hold that frequency as a point."""
+    axis, values = _samples(axis, values)
+    found = np.flatnonzero(np.isclose(axis, frequency, rtol=1e-6, atol=0))
+    if found.size != 1:
+        raise PhaseNoiseError(f"the sweep has no point at {frequency:.4g} Hz")
+    return float(values[found[0]])
+
+
 def q_from_bandwidth(frequency, magnitude):
     """Resonance and Q = f0 / (3 dB bandwidth) of a sampled |Z|(f)."""
     frequency, magnitude = _sweep(frequency, magnitude)
@@ -105,16 +214,20 @@ def q_from_phase_slope(frequency, phase):
     return f0, f0 / 2 * abs(slope)
 
 
-def _sweep(frequency, values):
-    frequency = np.asarray(frequency, dtype=float)
+def _samples(axis, values, least=2, what="samples"):
+    axis = np.asarray(axis, dtype=float)
     values = np.asarray(values, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 5:
-        raise PhaseNoiseError("a sweep needs at least five points of equal length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
-        raise PhaseNoiseError("sweep holds non-finite values")
-    if not np.all(np.diff(frequency) > 0):
-        raise PhaseNoiseError("sweep frequency must rise")
-    return frequency, values
+    if axis.ndim != 1 or axis.shape != values.shape or axis.size < least:
+        raise PhaseNoiseError(f"{what} need at least {least} points, with axis and values of equal length")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise PhaseNoiseError(f"{what} hold non-finite values")
+    if not np.all(np.diff(axis) > 0):
+        raise PhaseNoiseError(f"the axis of {what} must rise")
+    return axis, values
+
+
+def _sweep(frequency, values):
+    return _samples(frequency, values, least=5, what="sweeps")
 
 
 def main(argv=None):

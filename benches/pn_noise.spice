@@ -34,6 +34,20 @@ ct2ref t2iref 0 1p
 vt2hold t2out 0 dc 0.25 ac 1
 hsense t2sense 0 vt2hold 1
 
+* core copy with every drain and source held at the operating point
+* The devices on tp give their own drain current noise to vc2p, and .noise splits it by device.
+xcore2 c2p c2n c2tail c2vbn c2t0 c2t1 c2vdd 0 core
+vc2p c2p 0 dc 0 ac 1
+vc2n c2n 0 dc 0
+vc2tail c2tail 0 dc 0
+vc2vbn c2vbn 0 dc 0
+vc2t0 c2t0 0 dc 0
+vc2t1 c2t1 0 dc 0
+vc2vdd c2vdd 0 dc 0
+vc2st0 xcore2.st0 0 dc 0
+vc2st1 xcore2.st1 0 dc 0
+hc2sense c2sense 0 vc2p 1
+
 .control
 set num_threads=1
 let high = @vdd[dc]
@@ -44,8 +58,17 @@ op
 alter vqct dc = v(xdut.ct)
 alter vqnbias dc = v(xdut.nbias)
 alter vt2hold dc = v(xdut.tail)
+alter vc2p dc = v(xdut.tp)
+alter vc2n dc = v(xdut.tn)
+alter vc2tail dc = v(xdut.tail)
+alter vc2vbn dc = v(xdut.vbn)
+alter vc2t0 dc = v(t0)
+alter vc2t1 dc = v(t1)
+alter vc2vdd dc = v(vdd)
+alter vc2st0 dc = v(xdut.xcore.st0)
+alter vc2st1 dc = v(xdut.xcore.st1)
 op
-write pn_noise_op.raw v(xdut.ct) v(qct) v(xdut.tail) v(t2out) v(xdut.nbias) v(qnbias) v(en)
+write pn_noise_op.raw v(xdut.ct) v(qct) v(xdut.tail) v(t2out) v(xdut.nbias) v(qnbias) v(en) v(vdd) v(t0) v(t1) v(xdut.xcore.gn1) v(xcore2.gn1) v(xdut.xcore.gn2) v(xcore2.gn2) v(xdut.vbn)
 
 * loaded tank
 alter @iq[acmag] = 1
@@ -62,19 +85,26 @@ setplot previous
 write pn_noise_sv.raw onoise_spectrum
 alter @iin[acmag] = 0
 
-* slow noise at 1 MHz
+* slow noise at the two offsets
 alter @iwell[acmag] = 1
-noise v(xdut.xvar.w) iwell lin 3 0.9meg 1.1meg
+noise v(xdut.xvar.w) iwell dec 1 100k 1meg
 setplot previous
 write pn_noise_well.raw onoise_spectrum
 alter @iwell[acmag] = 0
 alter @ivbn[acmag] = 1
-noise v(xdut.vbn) ivbn lin 3 0.9meg 1.1meg
+noise v(xdut.vbn) ivbn dec 1 100k 1meg
 setplot previous
 write pn_noise_vbn.raw onoise_spectrum
 alter @ivbn[acmag] = 0
-noise v(t2sense) vt2hold lin 3 0.9meg 1.1meg
+noise v(t2sense) vt2hold dec 1 100k 1meg
 setplot previous
 write pn_noise_tail.raw onoise_spectrum
+
+* drain current noise of every device on tp, by device
+* The plot is written whole and in ascii, because the kit's devices give two of their noise sources one name.
+noise v(c2sense) vc2p dec 1 100k 1meg 1
+setplot previous
+set filetype=ascii
+write pn_noise_devices.raw
 .endc
 .end

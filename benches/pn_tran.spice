@@ -7,68 +7,36 @@ bazlc phase noise: frequency, amplitude and their slow sensitivities at code 4
 * differential kick to start
 ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 
-* dc pushes, itail adding to the tail current
-itail xdut.tail 0 dc 0
-ivbn 0 xdut.vbn dc 0
+* pushes, each a current set by its control node, that adds to its device's drain current
+* pn.py writes the control waveforms, the well's steps through vtune, the held values and the stop time
+* into pn_tran_pushes.spice, one group after another.
+gtail xdut.tail 0 ptail 0 1
+gnmos xdut.tp xdut.tail pnmos 0 1
+gpmos vdd xdut.tp ppmos 0 1
+gtrim0 xdut.xcore.st0 xdut.tp ptrim0 0 1
+gtrim1 xdut.xcore.st1 xdut.tp ptrim1 0 1
+
+* vbn and the tail mirror's gate held at their operating-point values, which they settle to whatever the push
+* Left alone, vbn relaxes with its filter's 4.7 us and the mirror gate with about 12 ns after every step.
+* vbn is pushed by moving its target.
+bvbn 0 xdut.vbn i = 0.01*v(phold)*(v(vbnset) + v(pvbn) - v(xdut.vbn))
+bnbias 0 xdut.nbias i = 0.01*v(phold)*(v(nbiasset) - v(xdut.nbias))
+
+* start-up clamp of the well to vtune, let go before the first window
+* 500 ohm settles the well in about 8 ns and loads its second harmonic little.
+bclamp xdut.xvar.w vtunep i = 2m*v(pclamp)*(v(xdut.xvar.w) - v(vtunep))
+.include pn_tran_pushes.spice
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 
-* Enable is held high from t = 0 so that every operating point already holds its push, which a step
-* during the run would spread over the 30 ns well filter. The common mode still rises at start-up and drags
-* the well through cw, but by the same amount in both runs of a pair.
+* enable held high from t = 0
 let high = @vdd[dc]
 alter @ven[pwl] = [ 0 $&high 1 $&high ]
 
-* vbn node resistance, for a 10 mV push
-op
-let vbn0 = v(xdut.vbn)
-set vbn0 = "$&vbn0"
-alter ivbn dc = 1u
-op
-let ivbn_push = 0.01 * 1u / (v(xdut.vbn) - $vbn0)
-set ivbn_push = "$&ivbn_push"
-alter ivbn dc = 0
-let vtune_up = @vtn[dc] + 0.02
-let vtune_down = @vtn[dc] - 0.02
-let vtune_mid = @vtn[dc]
-let ivbn_pull = -ivbn_push
-set vtune_up = "$&vtune_up"
-set vtune_down = "$&vtune_down"
-set vtune_mid = "$&vtune_mid"
-set ivbn_pull = "$&ivbn_pull"
-
-save v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-
-* operating frequency and amplitude
-tran 5p 40n 20n 5p
-write pn_tran_base.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-
-* well steps through vtune
-alter vtn dc = $vtune_up
-tran 5p 40n 20n 5p
-write pn_tran_well_up.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-alter vtn dc = $vtune_down
-tran 5p 40n 20n 5p
-write pn_tran_well_down.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-alter vtn dc = $vtune_mid
-
-* tail current steps
-alter itail dc = 50u
-tran 5p 40n 20n 5p
-write pn_tran_tail_up.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-alter itail dc = -50u
-tran 5p 40n 20n 5p
-write pn_tran_tail_down.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-alter itail dc = 0
-
-* vbn steps
-alter ivbn dc = $ivbn_push
-tran 5p 40n 20n 5p
-write pn_tran_vbn_up.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
-alter ivbn dc = $ivbn_pull
-tran 5p 40n 20n 5p
-write pn_tran_vbn_down.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn)
+save v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn) v(vtunep)
+tran 5p $&tstop 0 5p
+write pn_tran.raw v(xdut.tp) v(xdut.tn) v(xdut.xvar.w) v(xdut.vbn) v(vtunep)
 .endc
 .end
