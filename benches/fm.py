@@ -24,9 +24,10 @@ def main():
         print(f"fm: {error} is not set, so this bench runs only under signoff", file=sys.stderr)
         return 1
 
-    # a tone amplitude given to signoff (--at tone=0 for the floor) overrides the decks' own
-    override = os.environ.get("SIGNOFF_TONE")
-    (folder / "fm_tone.spice").write_text(f".param tone={override}\n" if override else "* tone as in the deck\n")
+    # values given to signoff (--at tone=0 for the floor, --at vtune=0.2) override the decks' own
+    overrides = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in ("tone", "vtune")
+                 if os.environ.get(f"SIGNOFF_{name.upper()}")]
+    (folder / "fm_params.spice").write_text("\n".join(["* values given to signoff", *overrides]) + "\n")
 
     try:
         decks = [ngspice.write_deck(HERE / name, folder, header, netlist) for name in ("fm_core.spice", "fm_ref.spice")]

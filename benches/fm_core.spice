@@ -10,7 +10,7 @@ ikick xdut.tn xdut.tp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 * The tone runs from the start, so its own transient through the well filter is gone by the window at 250 ns.
 .param tone=150u
 itone xdut.tail 0 dc 0 sin(0 {tone} 20meg 0)
-.include fm_tone.spice
+.include fm_params.spice
 
 .control
 set num_threads=1

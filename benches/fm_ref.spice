@@ -11,7 +11,7 @@ ikr rn rp pulse(0 200u 0.2n 50p 50p 0.2n 1)
 * the same tone into the reference's tail
 .param tone=150u
 itr rtail 0 dc 0 sin(0 {tone} 20meg 0)
-.include fm_tone.spice
+.include fm_params.spice
 
 .control
 set num_threads=1

@@ -1,3 +1,3 @@
 * balance trim code held at every corner, chosen at typical by make trim
-* code 1 gave the lowest tail-tone sideband of the four (the fm search decides, the dc fit did not agree)
-.param trim1=0 trim0=1
+* code 3 gave the lowest tail-tone sideband of the four, and the dc fit's smallest a2/a1 is at code 3 too
+.param trim1=1 trim0=1

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the common mode held and the tail current fixed, the smallest-a2/a1 rule always picks an end trim code.
      - serious
      - The DC sweep holds tail, ct and bias at their operating values and drives the coupled NMOS gates with the swing, scaled by the coupling ratio measured at the carrier.
-     - ``dc`` prints ``a2_a1_t0`` to ``a2_a1_t3``, and ``make trim`` adds the FM sideband per code. Over the full swing a2/a1 does not change sign across the codes, the two searches disagree, and the FM sideband picked code 1 (``failures.rst``).
+     - ``dc`` prints ``a2_a1_t0`` to ``a2_a1_t3``, and ``make trim`` adds the FM sideband per code. In the first stage the two searches disagreed and the FM sideband picked code 1. Swept about each code's own averages, the dc fit and the FM sideband both pick code 3, which is held (``failures.rst``).
    * - R5
      - A high-value varactor bias takes microseconds to settle after enable.
      - serious
@@ -52,3 +52,50 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The MSB switch is 2.1 ohm, and amplitude is checked at each corner's lowest-frequency code.
      - ``osc`` includes code 7 at the high-capacitance end of vtune.
+
+The first stage's circuit, benches and CI results were reviewed in the same way, with two measurements made at tt outside the project. The findings, and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The phase-noise estimate leaves out the core transistors' own low-frequency noise, which the complementary core exists to keep off the carrier (the reference's NMOS pair turns current into frequency at +53 MHz/mA, the complementary pairs at +3.6 and -7.0 MHz/mA).
+     - serious
+     - pn adds a term for each device group of the core (NMOS pair, PMOS pair, trim pairs on at the held code), the sensitivity to a DC current across one device times its drain-current noise from .noise, doubled for a pair, and runs the reference core the same way.
+     - ``pn`` prints each group's term and both cores' totals at 100 kHz and 1 MHz. PN_FIGURES
+   * - S2
+     - Frequencies read with gear at 5 ps were about 0.6% low and scattered between runs, against a 1% model row.
+     - serious
+     - Every frequency bench integrates with trap at a 5 ps step, which moves f0 by 0.035% when halved and 0.022% when halved again.
+     - The convergence run of typ in ``readings.rst``.
+   * - S3
+     - tune read 18 to 26 ns after enable, and fm started its window at 110 ns, while the well filter relaxes with a 37 ns time constant. The fm floor with no tone lay only 3 dB under the core's sideband at tt.
+     - serious
+     - Every frequency and sideband window starts at least 250 ns after enable. tune steps its codes within one run and waits 75 ns after a bit is switched off. The fm tone runs from the start.
+     - ``readings.rst``: the zero-tone floor at three corners and one tune point against a 1 us run.
+   * - S4
+     - a2/a1 was 0.632 to 0.647 per volt at all four codes, with every code swept about the same quiescent tail, ct and vbn, so the trim could not reach balance.
+     - serious
+     - Each code is swept about its own oscillating averages. Balance was then sought with an ideal current into ct and a wider PMOS pair.
+     - ``dc`` prints vcm, vtail and a2/a1 per code. Zero needs about 2.0 mA into ct or more than twice the PMOS width, outside what a trim may take, so balance is out of reach (``failures.rst``, signoff/pending) and ``make trim`` holds the code with the lowest FM sideband.
+   * - S5
+     - Dropping all wire loads once the cells were drawn would also drop the rails between cells, and f_low at ss with fast MIM would pass 4.6 GHz.
+     - serious
+     - spice/bazlc.spice keeps 30 fF on each tank rail, 10 fF on ct, 5 fF on the tail and 15 fF on each output. With the core extracted, f_low at ss with fast MIM still came to 4.658 GHz, so the bank gained a fixed 60 fF MIM pair.
+     - ``tune`` at the three corners and at both passive crossings on the extracted core (``crossings.rst``): f_low at most 4.549 GHz and f_high at least 5.217 GHz.
+   * - S6
+     - Most of the FM rejection is a cancellation between the varactor's common-mode path and the core's own, and was not checked across vtune or mismatch.
+     - serious
+     - None to the circuit.
+     - ``fm`` at both ends of vtune at tt and over 8 seeded mismatch samples at ff (``readings.rst``). FM_SPREAD
+   * - S7
+     - The tail mirror's drain averages about 0.11 V against a saturation voltage of 0.14 V at ss while the core oscillates, so the mirror's edge sets the amplitude.
+     - moderate
+     - None. Three attempts are recorded in ``failures.rst``, and balance (S4) turned out to be out of reach, so it does not raise the trough.
+     - ``osc`` prints ``tail_margin_v`` at every corner, and signoff/pending lists it with its figures.

@@ -99,7 +99,7 @@ About each code's own averages, a2/a1 is still positive at every code. To find h
      - 0.858 to 0.836 V
      - 0.448, 0.431 and 0.397 /V
 
-a2 crosses zero near 2.0 mA of current into ct, where the amplitude has fallen to 0.51 V, and beyond twice the PMOS width. Both lie far outside what a trim can reach without costing the top band (0.5 mA, or 30% of the PMOS width), so no wider trim was built. Sweeps with the other two knobs held the same averages: vbn 0.1 V lower gives 0.377 /V and 0.1 V higher 0.598 /V, and a coupling ratio of 1.0 in place of 0.87 gives 0.425 /V, each with a smaller a1. Balance is recorded as out of reach in signoff/pending, and the trim code is chosen by the FM sideband (``make trim``), which is the figure the balance exists for.
+a2 crosses zero near 2.0 mA of current into ct, where the amplitude has fallen to 0.51 V, and beyond twice the PMOS width. Both lie far outside what a trim can reach without costing the top band (0.5 mA, or 30% of the PMOS width), so no wider trim was built. Sweeps with the other two knobs held the same averages: vbn 0.1 V lower gives 0.377 /V and 0.1 V higher 0.598 /V, and a coupling ratio of 1.0 in place of 0.87 gives 0.425 /V, each with a smaller a1. Balance is recorded as out of reach in signoff/pending, and the trim code is chosen by the FM sideband (``make trim``), which is the figure the balance exists for. On the extracted core at tt it gives -34.40, -34.69, -34.89 and -35.18 dBc for codes 0 to 3, and the dc fit's a2/a1 is smallest at code 3 as well (0.459 /V), so code 3 is held.
 
 Reference core out of step after the core change
 ------------------------------------------------

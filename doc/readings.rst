@@ -71,3 +71,59 @@ Within a run, a change of band code moves the frequency as well:
      - -0.3 MHz
 
 A bit switched on settles within a few nanoseconds, because its switch pulls the plates down hard. A bit switched off settles with its plates' 25 kohm bias and their capacitance, a time constant near 18 ns, so the frequency needs about 75 ns to come within 0.3 MHz. The tune bench walks the codes in chains that switch bits on (0, 1, 3, 7, then 2, 6, then 4, 5), allows 75 ns after each of the two steps that switch a bit off and 220 ns after the vtune step, and reads each code over the last 10 ns before the next change. The control logic's settle count must cover the slower of these after a band change.
+
+A run of code 7 at vtune = 0.2 V alone (tt, extracted core, ``signoff sim`` of a deck kept in build/) read 4.3860 GHz both at 340 ns and at 1 us after enable, against 4.3865 GHz from the tune bench of the same circuit, so the bench's reading lies within 0.5 MHz of a settled one.
+
+Tail-tone floor
+---------------
+
+The fm bench reads sidebands 20 dB or more above the level that the same bench finds with the tone set to zero (``signoff sim signoff/bazlc.toml fm --corner C --at tone=0``, extracted core). The floor comes from what is left of the settling and from the integration, and it sets how far a rejection figure can be trusted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core floor
+     - Reference floor
+   * - tt
+     - -77.7 dBc
+     - -82.3 dBc
+   * - ss
+     - -72.0 dBc
+     - -133.5 dBc
+   * - ff
+     - -90.1 dBc
+     - -154.7 dBc
+
+The tt floor was read before the bank gained its fixed MIM pair, and the ss and ff floors after. With the tone the core reads FLOOR_SIDEBANDS, so every floor lies at least FLOOR_MARGIN dB under its sideband. In the first stage, with the window at 110 ns and gear at 5 ps, the core's floor at tt was -40.4 dBc, 3 dB under its sideband.
+
+Spread of the FM rejection
+--------------------------
+
+With the varicaps replaced by an equal MIM, the first stage found the core's sideband 11 dB worse, so much of the rejection is a cancellation between the varactor's common-mode path and the core's own. These runs, on the extracted core with trim code 1 (held at the time), show how far it moves across vtune and mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Core sideband
+     - Reference sideband
+     - Rejection
+   * - tt, vtune = 0.2 V (``--at vtune=0.2``)
+     - -32.2 dBc
+     - -15.0 dBc
+     - 17.2 dB
+   * - tt, vtune = 1.0 V (``--at vtune=1.0``)
+     - -28.7 dBc
+     - -15.0 dBc
+     - 13.7 dB
+   * - ff, nominal
+     - -31.7 dBc
+     - -15.0 dBc
+     - 16.7 dB
+   * - ff, 8 seeded mismatch samples
+     - -31.9 to -31.4 dBc
+     - -15.1 to -14.9 dBc
+     - 16.4 to 16.8 dB (sigma 0.15 dB)
+
+Mismatch hardly moves the rejection, because both paths are set by the same devices. vtune moves it by 6 dB, because the varactor's sensitivity to the common mode changes along its C-V curve while the core's own path does not. The specification's row is taken at mid-band (vtune = vdd/2), and every run here stays above its 10 dB. The mismatch runs used a configuration kept in build/ that adds a row on fm.rejection_db with ``samples = 8`` at ff (``signoff sim CONFIG fm --corner ff``).

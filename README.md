@@ -74,6 +74,14 @@ The 20 MHz tone of 150 uA gives FM sidebands of -37.3, -44.7 and -29.4 dBc on th
 
 The plot shows each band code's range over the tuning voltage at the three corners, from the tune bench of the same run. It is made by `python3 doc/plot_tuning.py build/signoff/bazlc/spec/tune doc/tuning.png` after a sign-off run.
 
+## Layout
+
+layout/core.py draws core, tail and varactor with the kit's PCells into build/layout/ (never committed). The core's PMOS and NMOS pairs are interdigitated with dummies, their drains on two tank rails mirrored about the tank's axis, and the coupling and fixed MIMs mirrored about it too. The tail's mirror and diode share one array of L = 1 um fingers with dummies at both ends, and the four varicaps sit in two mirrored pairs. signoff/core.toml checks DRC, LVS and extraction of the three cells and holds one row of its own, the tail block's core current.
+
+![drawn core](doc/core_layout.png)
+
+layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
+
 ## Running
 
 The work needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -94,27 +102,30 @@ Other runs:
 | `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
 | `make fm-mim` | the fm bench on a copy whose varicaps are replaced by equal MIM in both cores (exits non-zero when that copy misses the rejection row, as it does) |
 | `make models` | build/models/svaricap_tlevc.lib from the kit |
+| `make signoff CFG=core` | `signoff run` on signoff/core.toml: DRC, LVS and extraction of the drawn cells, and the tail block's row |
 | `make layout` | build/layout/core.gds, tail.gds and varactor.gds from layout/core.py, and the varactor's netlist build/layout/varactor_extracted.spice |
+| `make extracted` | core and tail as Magic extracts them, with their parallel fingers merged by layout/merged.py (doc/failures.rst), which signoff/bazlc.toml simulates |
+| `make rules` | layout/rules.py on every GDS in build/layout |
 | `make doc/core_layout.png` | the plot of the drawn core |
 | `signoff sim signoff/bazlc.toml settle --corner tt` | frequency 50 ns, 200 ns and 1 us after enable |
 | `signoff sim extra/crossings.toml BENCH --corner ss_passive_fast` | a bench at a crossing of passives against transistors (doc/crossings.rst) |
 
-CI (.ci/run) builds the models and the layouts, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+CI (.ci/run) builds the models, the layouts and their extracted netlists, runs `make test` and `make rules`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 
 ## Benches
 
-Each bench prints its figures as `name = value`. All are plain ngspice decks except pn, which is a Python command bench.
+Each bench prints its figures as `name = value`. typ, osc, startup, dc and push are plain ngspice decks. tune, fm and pn are Python command benches that run their decks side by side, one thread each. Every frequency and sideband is read with the trapezoidal method at a 5 ps step, and from at least 250 ns after enable (doc/readings.rst).
 
 | Bench | Figures | Method |
 |---|---|---|
-| typ | f0_ghz, vdiff_v, idd_ma | whole oscillator at code 4, vtune = vdd/2, started from en low with seeded tank noise, 60 ns |
-| osc | vdiff_min_v, vbuf_min_v, tail_margin_v | codes 0, 4 and 7 at their extreme vtune, 35 ns each |
-| tune | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_max_mhz_v | eight codes at both ends of vtune, 30 ns each |
+| typ | f0_ghz, vdiff_v, idd_ma | whole oscillator at code 4, vtune = vdd/2, started from en low with seeded tank noise, read from 252 to 280 ns |
+| osc | vdiff_min_v, vbuf_min_v, tail_margin_v | codes 0, 4 and 7 at their extreme vtune, 35 ns each; the mirror's saturation voltage from a copy of it at the running gate bias |
+| tune | f_low_ghz, f_high_ghz, overlap_min_mhz, kvco_max_mhz_v | one run for each end of vtune, the codes stepped in chains that switch bits on, each read over the 10 ns before the next change |
 | startup | t90_ns, t90_current_ns | from en low, tank noise sized from .noise, 300 ns |
-| dc | a1, a2, a3, a2_a1, v0_pred_v, a2_a1_t0 to a2_a1_t3 | quasi-static sweep of the core with tail, ct and vbn held |
-| fm | rejection_db, sb_core_dbc, sb_ref_dbc, ct_20mhz_mv, gate_well_20mhz_mv | both cores at code 4 with a 20 MHz tone of 150 uA into the tail, 310 ns |
+| dc | a1, a2, a3, a2_a1, v0_pred_v, a2_a1_t0 to a2_a1_t3, vcm_t0_v to vcm_t3_v, vtail_t0_v to vtail_t3_v | quasi-static sweep of the core about each trim code's own oscillating averages of ct and the tail node, vbn at the enabled operating point |
+| fm | rejection_db, sb_core_dbc, sb_ref_dbc, ct_20mhz_mv, gate_well_20mhz_mv | both cores at code 4, each in a deck of its own, with a 20 MHz tone of 150 uA into the tail, read over four tone periods from 250 ns |
 | pn | l_1mhz_dbc, l_1mhz_leeson_dbc, l_1mhz_fm_dbc, q, f_noise | .noise and short transients for the sensitivities |
-| push | mhz_per_v | code 4 at vdd plus and minus 60 mV |
+| push | mhz_per_v | code 4 at vdd plus and minus 60 mV, read from 252 ns |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the Leeson term takes F from .noise at the quiescent point, and the FM terms multiply sensitivities from transients by noise densities from .noise.
 
@@ -123,5 +134,6 @@ The phase-noise figure is an estimate. ngspice has no periodic noise analysis an
 - doc/design_review.rst: the review's findings and the bench that covers each
 - doc/failures.rst: design failures met, with cause and fix
 - doc/crossings.rst: runs at the crossings of the supply against the device corners
+- doc/readings.rst: the time step, the reading windows, the zero-tone floor of the fm bench and the other records that back the readings
 
 The reference is M. Rodwell, "Oscillator phase noise", UCSB ECE 145B / 218B notes.
