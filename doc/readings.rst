@@ -127,3 +127,49 @@ With the varicaps replaced by an equal MIM, the first stage found the core's sid
      - 16.4 to 16.8 dB (sigma 0.15 dB)
 
 Mismatch hardly moves the rejection, because both paths are set by the same devices. vtune moves it by 6 dB, because the varactor's sensitivity to the common mode changes along its C-V curve while the core's own path does not. The specification's row is taken at mid-band (vtune = vdd/2), and every run here stays above its 10 dB. The mismatch runs used a configuration kept in build/ that adds a row on fm.rejection_db with ``samples = 8`` at ff (``signoff sim CONFIG fm --corner ff``).
+
+Phase-noise sensitivities
+-------------------------
+
+The pn bench holds vbn, the tail mirror's gate and the well at their operating values until 70 ns, so that it starts from a settled oscillating state. It then applies the pushes one after another for 20 ns each in one run per core, and takes the well's remaining relaxation out with one slope of frequency against the well voltage fitted over all states. Three runs outside CI at tt (extracted core) check this: every push held 250 ns with no hold and no fit and read in its last 10 ns (``--settled``), and every push at half and at twice its size (``--scale``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensitivity
+     - Bench
+     - Settled
+     - Half push
+     - Double push
+   * - NMOS pair, per device
+     - +0.954 MHz/mA
+     - -1.2%
+     - +1.0%
+     - -0.5%
+   * - PMOS pair, per device
+     - -10.60 MHz/mA
+     - +0.7%
+     - -0.6%
+     - +0.3%
+   * - tail current
+     - +9.70 MHz/mA
+     - +0.5%
+     - -0.7%
+     - +0.8%
+   * - well
+     - 306 MHz/V
+     - -0.4%
+     - -0.4%
+     - +0.2%
+   * - reference NMOS pair, per device
+     - +47.7 MHz/mA
+     - 0.0%
+     - +0.3%
+     - +0.1%
+   * - reference tail current
+     - -47.3 MHz/mA
+     - 0.0%
+     - +0.3%
+     - +0.1%
+
+The estimate at 1 MHz (-113.0 dBc/Hz for the core, -104.5 dBc/Hz for the reference) moved by less than 0.2 dB in every run.

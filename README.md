@@ -2,7 +2,7 @@
 
 bazlc is a differential LC VCO hard macro for the clock PLL of an accelerator chip, on IHP SG13G2 (sg13_lv devices), tuned over 4.6 to 5.0 GHz from a regulated 1.14 to 1.26 V supply over 0 to 110 C. Its main figure is close-in phase noise.
 
-The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cross-coupled through MIM capacitors with its gates biased from a replica, aiming at an odd-symmetric I-V curve whose even-order term a2 mixes little tail noise and device 1/f noise up around the carrier. A two-bit PMOS balance trim is held at the code that gave the lowest tail-tone sideband at typical. In simulation the fitted a2/a1 over the full swing is about 0.64 per volt at every trim code, so the trim does not bring a2 to zero, and the main path from tail current to frequency turned out to be the NMOS pair's triode capacitance, which a narrow NMOS pair keeps small (doc/failures.rst). The benches compare the core with a conventional NMOS-only core run at the same tail current and amplitude.
+The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cross-coupled through MIM capacitors with its gates biased from a replica, aiming at an odd-symmetric I-V curve whose even-order term a2 mixes little tail noise and device 1/f noise up around the carrier. A two-bit PMOS balance trim is held at code 3, where both the DC fit and the tail-tone sideband at typical are lowest. Swept about each code's own oscillating operating point, a2/a1 stays between 0.46 and 0.48 per volt over the four codes, so the trim does not bring a2 to zero, and balance would need about 2 mA of extra current into the centre tap or twice the PMOS width (doc/failures.rst). The main path from tail current to frequency turned out to be the NMOS pair's triode capacitance, which a narrow NMOS pair keeps small. The benches compare the core with a conventional NMOS-only core run at the same tail current and amplitude.
 
 ```
               vdd
