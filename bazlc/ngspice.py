@@ -5,8 +5,6 @@ import subprocess
 import threading
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (vector|plot|command|parameter)|"
     r"not a valid|undefined parameter|unable to open|cannot|no writable vector|has no ac value|transient op",
@@ -18,8 +16,14 @@ class SimulationError(Exception):
     pass
 
 
-def write_deck(template, folder, header, netlist, name=None, root=ROOT):
-    """The template with the corner's header and netlist after its title, relative includes made absolute."""
+def write_deck(template, folder, header, netlist, name=None, root=None):
+    """The template with the corner's header and netlist after its title, relative includes made absolute.
+
+    Relative includes resolve from root, by default the current folder, which is the project's root where
+    signoff starts a command. The package's own place is not used, because an editable install can point
+    at another checkout.
+    """
+    root = Path.cwd() if root is None else root
     template = Path(template)
     text = template.read_text(encoding="utf-8")
     if "\n" not in text.strip():

@@ -58,3 +58,26 @@ The passive crossings, with the same benches and tune:
      - 5.9 ns, 1.2 ns
 
 Every row the benches bear on is still met at all four crossings. The tightest is the lowest frequency with fast MIM and slow MOS, 34 MHz inside the 4.6 GHz limit. The tail mirror's margin while oscillating is worst at fast, hot and low supply (-68 mV), which adds to the tail headroom item in signoff/pending. ``char_varactor`` also ran at both crossings and is not summarised here.
+
+Extracted core
+--------------
+
+Once core, tail and varactor were drawn, the benches that bear on the tank were run again on the extracted cells (core and tail with their fingers merged, doc/failures.rst), with the bank's fixed MIM pair in place. tune ran with trim code 1, which was held at the time, and osc with code 3. In the first of these runs, before the fixed pair, f_low at ss with fast passives came to 4.658 GHz, over the 4.6 GHz limit, which is what added the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_passive_fast
+     - ff_passive_slow
+   * - tune
+     - lowest and highest frequency, smallest overlap, largest Kvco
+     - 4.549 GHz, 5.490 GHz, 130.5 MHz, 413 MHz/V
+     - 4.243 GHz, 5.217 GHz, 110.3 MHz, 336 MHz/V
+   * - osc
+     - smallest amplitude, tail margin
+     - 0.802 V, -51 mV
+     - not run
+
+osc at ff with 1.14 V gave 0.770 V and a tail margin of -65 mV. Every row that these benches bear on is met at the crossings. The tightest is still the lowest frequency with fast MIM and slow MOS, now 51 MHz inside the limit.

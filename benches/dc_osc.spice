@@ -1,4 +1,4 @@
-bazlc core: quasi-static dc sweep for a1, a2 and a3
+bazlc core: oscillating averages at each trim code, coupling ratio and loaded tank
 .include spice/bazlc.spice
 .include benches/div_load.spice
 .param code2=1 code1=0 code0=0 vtune={vdd/2} ton=0
@@ -18,31 +18,13 @@ cq2 qn 0 80f
 vqct qct 0 0.6
 iq qn qp dc 0 ac 1
 
-* core under sweep, every rf-grounded node held
-vsw vddsw 0 {vdd}
-xsw sp sn stail sbn st0 st1 vddsw 0 core
-vcm scm 0 0.6
-vdrv drv 0 0
-etp dp scm drv 0 0.5
-etn dn scm drv 0 -0.5
-vmp dp sp 0
-vmn dn sn 0
-vtail stail 0 0.2
-vbnh sbn 0 0.8
-eg1 xsw.gn1 sbn drv 0 -0.4
-eg2 xsw.gn2 sbn drv 0 0.4
-vst0 st0 0 0
-vst1 st1 0 0
-
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* noopiter goes straight to gmin stepping. Without it the en-low operating point of some mismatch
+* samples fails plain Newton and every stepping, and falls back to a transient operating point.
+option method=gear reltol=1e-4 noopiter
 let high = @vdd[dc]
-let held0 = @vt0[dc]
-let held1 = @vt1[dc]
 set high = "$&high"
-set held0 = "$&held0"
-set held1 = "$&held1"
 alter @ven[pwl] = [ 0 $high 1 $high ]
 
 * enabled operating point
@@ -51,9 +33,11 @@ alter @ven[pwl] = [ 0 $high 1 $high ]
 op
 let vbn_v = v(xdut.vbn)
 let vqc = v(xdut.ct)
+let held = floor(v(t1p) / $high + 0.5) * 2 + floor(v(t0p) / $high + 0.5)
+set held = "$&held"
 echo "vbn_v = $&vbn_v"
+echo "held_code = $held"
 alter vqct dc = vqc
-alter vbnh dc = vbn_v
 
 * coupling ratio and loaded tank at the carrier
 alter @ikick[acmag] = 1
@@ -69,17 +53,12 @@ let fres_ghz = fres / 1e9
 echo "fres_ghz = $&fres_ghz"
 echo "alpha = $&alpha"
 echo "rp_ohm = $&rp_ohm"
-let half = alpha/2
-alter eg1 gain = -half
-alter eg2 gain = half
 alter @ikick[acmag] = 0
 
 * oscillating averages at each trim code, in one run
 * The code steps every 25 ns while the core keeps oscillating, which settles the averages sooner than a
 * fresh start. The run starts from en low, because the enabled operating point fails at some codes.
 alter @ven[pwl] = [ 0 0 1n 0 1.1n $high ]
-let held0 = $held0
-let held1 = $held1
 alter @vt0[pwl] = [ 0 0 50n 0 50.1n $high 75n $high 75.1n 0 100n 0 100.1n $high 1 $high ]
 alter @vt1[pwl] = [ 0 0 75n 0 75.1n $high 1 $high ]
 save v(xdut.ct) v(xdut.tail) v(xdut.tp) v(xdut.tn)
@@ -107,33 +86,5 @@ foreach code 0 1 2 3
   echo "vcm_t{$code}_v = $cts[$word]"
   echo "vtail_t{$code}_v = $tls[$word]"
 end
-let held = floor(held1 / $high + 0.5) * 2 + floor(held0 / $high + 0.5) + 1
-set held = "$&held"
-
-* sweep at each trim code about its own averages
-alter @ven[pwl] = [ 0 $high 1 $high ]
-save v(drv) i(vmp)
-foreach code 0 1 2 3
-  let bit0 = $code % 2
-  let bit1 = floor($code / 2)
-  let t0v = bit0 * $high
-  let t1v = bit1 * $high
-  alter vst0 dc = t0v
-  alter vst1 dc = t1v
-  let word = $code + 1
-  set word = "$&word"
-  alter vcm dc = $cts[$word]
-  alter vtail dc = $tls[$word]
-  dc vdrv -0.8 0.8 0.01
-  write dc_t{$code}.raw v(drv) i(vmp)
-end
-
-* held code
-alter vst0 dc = $held0
-alter vst1 dc = $held1
-alter vcm dc = $cts[$held]
-alter vtail dc = $tls[$held]
-dc vdrv -0.8 0.8 0.01
-write dc.raw v(drv) i(vmp)
 .endc
 .end
