@@ -68,7 +68,7 @@ The first stage's circuit, benches and CI results were reviewed in the same way,
      - The phase-noise estimate leaves out the core transistors' own low-frequency noise, which the complementary core exists to keep off the carrier (the reference's NMOS pair turns current into frequency at +53 MHz/mA, the complementary pairs at +3.6 and -7.0 MHz/mA).
      - serious
      - pn adds a term for each device group of the core (NMOS pair, PMOS pair, trim pairs on at the held code), the sensitivity to a DC current across one device times its drain-current noise from .noise, doubled for a pair, and runs the reference core the same way.
-     - ``pn`` prints each group's term and both cores' totals at 100 kHz and 1 MHz. PN_FIGURES
+     - ``pn`` prints each group's term and both cores' totals at 100 kHz and 1 MHz. At tt the core estimates -113.0 dBc/Hz at 1 MHz and -87.8 dBc/Hz at 100 kHz against the reference's -104.5 and -78.1 dBc/Hz. The check of the bench's sensitivities against settled pushes is in ``readings.rst``.
    * - S2
      - Frequencies read with gear at 5 ps were about 0.6% low and scattered between runs, against a 1% model row.
      - serious
@@ -93,7 +93,7 @@ The first stage's circuit, benches and CI results were reviewed in the same way,
      - Most of the FM rejection is a cancellation between the varactor's common-mode path and the core's own, and was not checked across vtune or mismatch.
      - serious
      - None to the circuit.
-     - ``fm`` at both ends of vtune at tt and over 8 seeded mismatch samples at ff (``readings.rst``). FM_SPREAD
+     - ``fm`` at both ends of vtune at tt and over 8 seeded mismatch samples at ff (``readings.rst``): 17.2 and 13.7 dB at vtune 0.2 and 1.0 V, and 16.4 to 16.8 dB over the samples, all above the 10 dB row.
    * - S7
      - The tail mirror's drain averages about 0.11 V against a saturation voltage of 0.14 V at ss while the core oscillates, so the mirror's edge sets the amplitude.
      - moderate

@@ -142,3 +142,8 @@ Extracted fingers and the kit's multi-finger model
 --------------------------------------------------
 
 Magic writes every finger of a drawn transistor as a device of its own, with ng = 1. The kit's PSP model adds a fixed edge capacitance to each instance that its ng parameter does not multiply: at the PMOS pair's bias, sixteen separate 6 um devices carry 130 fF of gate capacitance, one device of w = 96u with ng = 16 carries 112 fF, and one of ng = 1 at the same width 113 fF (AC at 4.8 GHz, outside CI). Simulated as Magic wrote it, the extracted core and tail put about 1.3% more frequency error into typ than the layout warrants: 4.8007 GHz against 4.8638 GHz with the fingers merged (tt, the same deck and wire loads; the schematic gives 4.8557 GHz). The per-finger netlist also made each transient about 2.5 times slower, because the tail mirror alone became 98 instances. The poly ends that this edge term stands for are already in Magic's own parasitic capacitors, and the kit calibrates a drawn multi-finger device as one instance with ng, as the schematic writes it. layout/merged.py therefore merges fingers with the same model, length, gate, bulk and pair of source and drain nets into one device, summing widths, finger counts, junction areas and perimeters on their own sides, and keeps every parasitic capacitor. signoff/bazlc.toml simulates those netlists (``extracted``), and signoff checks that they match the schematic and hold Magic's capacitance. signoff/core.toml keeps Magic's own netlists for its DRC, LVS and tail row.
+
+Phase-noise stretch row after the device terms
+----------------------------------------------
+
+The first stage's estimate met the stretch row of -114 dBc/Hz at tt with -114.5 dBc/Hz. The estimate now adds the FM terms of the core's own transistors and reads every sensitivity from a settled oscillator, and the core is the extracted one with the bank's fixed MIM. At tt (CI at commit 7375463) it gives -113.0 dBc/Hz: the Leeson term -117.1 dBc/Hz (Q = 8.9, F = 4.6), the well -119.3, the tail -120.1 and the PMOS pair -120.7 dBc/Hz. The PMOS pair's term is new (its devices turn a DC current into frequency at -10.6 MHz/mA each). The row gates nothing and no attempt has been made on it yet. The largest terms point at the tank's loaded Q and at the well filter's resistance, both of which trade against the band and the loop's third pole.

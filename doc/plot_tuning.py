@@ -39,7 +39,7 @@ def main(folder, output):
     axes.set_xlabel("band code (b2 b1 b0)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xticks(range(8))
-    axes.set_title("bazlc sub-bands over vtune 0.2 V to vdd - 0.2 V (schematic)")
+    axes.set_title("bazlc sub-bands over vtune 0.2 V to vdd - 0.2 V (core, tail and varactor extracted)")
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

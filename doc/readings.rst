@@ -95,7 +95,7 @@ The fm bench reads sidebands 20 dB or more above the level that the same bench f
      - -90.1 dBc
      - -154.7 dBc
 
-The tt floor was read before the bank gained its fixed MIM pair, and the ss and ff floors after. With the tone the core reads FLOOR_SIDEBANDS, so every floor lies at least FLOOR_MARGIN dB under its sideband. In the first stage, with the window at 110 ns and gear at 5 ps, the core's floor at tt was -40.4 dBc, 3 dB under its sideband.
+The tt floor was read before the bank gained its fixed MIM pair, and the ss and ff floors after. With the tone (CI run at commit 7375463) the core reads -35.2, -40.9 and -31.6 dBc and the reference -15.0, -16.5 and -15.0 dBc at tt, ss and ff, so every floor lies at least 31 dB under its sideband (the core at ss). In the first stage, with the window at 110 ns and gear at 5 ps, the core's floor at tt was -40.4 dBc, 3 dB under its sideband.
 
 Spread of the FM rejection
 --------------------------

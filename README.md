@@ -48,31 +48,42 @@ The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8
 
 ## Results
 
-All figures are from the schematic (transistors with the kit's models, the lumped coil and estimated wire loads), from `signoff run signoff/bazlc.toml` in a clean clone at commit 98c2b81 (9.7 minutes of CI on 8 cores). None is from an extracted layout yet, although several rows name extracted transistors, and the phase-noise figures are estimates.
+The figures below come from `.ci/run` on a clean clone at commit 7375463 (17 minutes on 8 cores), with the dc bench's mismatch row from its later command-bench form (`signoff sim signoff/bazlc.toml dc`, 20 samples). In every run core, tail and varactor are the extracted layouts, and bank, buffer and coil are schematics with estimated loads on the rails between cells. signoff's own table calls every row "on the schematic" for that reason, because two of the five cells are not drawn. The phase-noise figures are estimates.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency at code 4, vtune = vdd/2 | 4.6 to 5.0 | 4.7872 | GHz | tt | 4.7872 | 4.7872 | met |
-| supply current, oscillating | at most 6 | 4.525 | mA | tt | 4.525 | 4.525 | met |
-| lowest frequency over codes and vtune | at most 4.6 | 4.4715 | GHz | ff | 4.3404 | 4.4715 | met |
-| highest frequency over codes and vtune | at least 5 | 5.3095 | GHz | tt | 5.3095 | 5.3324 | met |
-| smallest sub-band overlap | at least 0 | 65.9 | MHz | ss | 65.9 | 93.8 | met |
-| smallest differential peak amplitude, buffer loaded | at least 0.5 | 0.746 | V | ss | 0.746 | 0.846 | met |
-| enable to 90% amplitude | at most 50 | 8.45 | ns | ss | 8.45 | 8.45 | met |
-| phase noise at 1 MHz (estimate) | at most -107 | -113.9 | dBc/Hz | ff | -114.5 | -113.9 | met |
-| phase noise at 1 MHz, stretch (estimate) | at most -114 | -114.5 | dBc/Hz | tt | -114.5 | -114.5 | met |
-| tail-tone FM sideband below the reference core's | at least 10 | 14.4 | dB | ff | 14.4 | 27.0 | met |
-| tail-tone FM rejection, stretch | at least 20 | 21.6 | dB | tt | 21.6 | 21.6 | met |
+| frequency at code 4, vtune = vdd/2 | 4.6 to 5.0 | 4.7252 | GHz | tt | 4.7252 | 4.7252 | met |
+| supply current, oscillating | at most 6 | 4.544 | mA | tt | 4.544 | 4.544 | met |
+| lowest frequency over codes and vtune | at most 4.6 | 4.471 | GHz | ff | 4.3076 | 4.471 | met |
+| highest frequency over codes and vtune | at least 5 | 5.3029 | GHz | ss | 5.3029 | 5.3932 | met |
+| smallest sub-band overlap | at least 0 | 101.6 | MHz | ss | 101.6 | 136.7 | met |
+| smallest differential peak amplitude, buffer loaded | at least 0.5 | 0.741 | V | ss | 0.741 | 0.842 | met |
+| enable to 90% amplitude | at most 50 | 7.95 | ns | ss | 7.95 | 7.95 | met |
+| phase noise at 1 MHz (estimate) | at most -107 | -112.8 | dBc/Hz | ss | -113.0 | -112.8 | met |
+| phase noise at 1 MHz, stretch (estimate) | at most -114 | -113.0 | dBc/Hz | tt | -113.0 | -113.0 | missed (stretch) |
+| tail-tone FM sideband below the reference core's | at least 10 | 16.6 | dB | ff | 16.6 | 24.4 | met |
+| tail-tone FM rejection, stretch | at least 20 | 20.2 | dB | tt | 20.2 | 20.2 | met (stretch) |
 | model frequency error | at most 1 | | % | | | | not built |
-| supply pushing (reported only) | none | -229 | MHz/V | tt | -239 | -223 | measured |
-| spread of a2/a1, 20 mismatch samples (reported only) | none | 0.0093 | 1/V | tt | | | measured |
+| supply pushing (reported only) | none | -272 | MHz/V | tt | -272 | -261 | measured |
+| spread of a2/a1, 20 mismatch samples (reported only) | none | 0.0117 | 1/V | tt | | | measured |
 | logic bench, reset test, flow slack and routing | | | | | | | not built |
 
-The 20 MHz tone of 150 uA gives FM sidebands of -37.3, -44.7 and -29.4 dBc on the complementary core at tt, ss and ff, against -15.7, -17.7 and -15.1 dBc on the NMOS-only reference, whose tail current is within 2.5% and amplitude within 5% of the core's (``char_ref``). At ss part of the core's advantage comes from the tone dividing into the tail mirror, which sits at the edge of saturation there. The phase-noise estimate at tt is made of a Leeson term of -117.2 dBc/Hz and FM terms of -118.6 dBc/Hz (well node), -126.3 dBc/Hz (tail) and below -150 dBc/Hz (vbn). signoff/pending lists what is not met or not built, including the tail mirror, which runs in shallow triode while the core oscillates.
+The 20 MHz tone of 150 uA gives FM sidebands of -35.2, -40.9 and -31.6 dBc on the complementary core at tt, ss and ff, against -15.0, -16.5 and -15.0 dBc on the NMOS-only reference. The same bench with the tone set to zero reads at least 31 dB lower (doc/readings.rst). The rejection is 17.2 and 13.7 dB at the two ends of vtune at tt, and 16.4 to 16.8 dB over 8 mismatch samples at ff.
+
+| Phase noise (estimate) | tt | ss | ff |
+|---|---|---|---|
+| complementary core, 1 MHz | -113.0 | -112.8 | -112.9 dBc/Hz |
+| complementary core, 100 kHz | -87.8 | -87.0 | -89.1 dBc/Hz |
+| NMOS-only reference, 1 MHz | -104.5 | -106.1 | -104.0 dBc/Hz |
+| NMOS-only reference, 100 kHz | -78.1 | -79.7 | -78.0 dBc/Hz |
+
+At 100 kHz the complementary core lies 9.7 dB below the reference at tt (7.3 to 11.1 dB over the corners). In the reference the tail current (-80.2 dBc/Hz at 100 kHz) and the NMOS pair's own noise (-82.8 dBc/Hz) dominate, because its a2 turns both into frequency at about 47 MHz/mA. The complementary core turns tail current into frequency at 9.7 MHz/mA and its NMOS pair's noise at 1 MHz/mA, so its close-in noise is set by the PMOS pair (-90.8 dBc/Hz at 100 kHz, -10.6 MHz/mA per device), the tail (-93.7 dBc/Hz) and the well node (-99.3 dBc/Hz). At 1 MHz the Leeson term (-117.1 dBc/Hz at tt, Q = 8.9, F = 4.6) and the FM terms of the well, the tail and the PMOS pair (-119 to -121 dBc/Hz each) are of the same size, which leaves the stretch row of -114 dBc/Hz 1 dB short.
+
+signoff/pending lists what is not met or not built, with its figures: the model, the logic and its flow, the datasheet and their two faults, the tail mirror, which runs in shallow triode while the core oscillates (tail_margin_v -15 mV at tt, -45 mV at ss), and the balance of the core, which the trim cannot reach (doc/failures.rst).
 
 ![sub-bands](doc/tuning.png)
 
-The plot shows each band code's range over the tuning voltage at the three corners, from the tune bench of the same run. It is made by `python3 doc/plot_tuning.py build/signoff/bazlc/spec/tune doc/tuning.png` after a sign-off run.
+The plot shows each band code's range over the tuning voltage at the three corners, from the tune bench of the same CI run (extracted core). It is made by `python3 doc/plot_tuning.py build/signoff/bazlc/spec/tune doc/tuning.png` after a sign-off run.
 
 ## Layout
 
