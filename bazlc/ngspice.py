@@ -1,5 +1,6 @@
 """ngspice runs for the command benches, each deck a process of one thread."""
 
+import os
 import re
 import subprocess
 import threading
@@ -14,6 +15,14 @@ INCLUDE = re.compile(r'^(\.include\s+)"?([^"\s/][^"\s]*)"?\s*$', re.IGNORECASE |
 
 class SimulationError(Exception):
     pass
+
+
+def signoff_run():
+    """The run folder, corner header and cell netlist that signoff gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise SimulationError(f"{error} is not set, so this bench runs only under signoff") from None
 
 
 def write_deck(template, folder, header, netlist, name=None, root=None):

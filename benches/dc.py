@@ -1,6 +1,5 @@
 """Fit of the core's DC sweep about each trim code's own oscillating averages."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -28,13 +27,8 @@ def figures(log):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"dc: {error} is not set, so this bench runs only under signoff", file=sys.stderr)
-        return 1
+        folder, header, netlist = ngspice.signoff_run()
 
-    try:
         # the whole oscillator: operating point, coupling ratio, loaded tank and the averages of every code
         (folder / "dc_sweep.raw").unlink(missing_ok=True)
         ngspice.run([ngspice.write_deck(HERE / "dc_osc.spice", folder, header, netlist)])

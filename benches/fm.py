@@ -18,10 +18,9 @@ def carrier(path, plus, minus):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"fm: {error} is not set, so this bench runs only under signoff", file=sys.stderr)
+        folder, header, netlist = ngspice.signoff_run()
+    except ngspice.SimulationError as error:
+        print(f"fm: {error}", file=sys.stderr)
         return 1
 
     # values given to signoff (--at tone=0 for the floor, --at vtune=0.2) override the decks' own

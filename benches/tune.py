@@ -12,11 +12,10 @@ HERE = Path(__file__).resolve().parent
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"tune: corner setting missing or not a number ({error}), so this bench runs only under signoff",
-              file=sys.stderr)
+        folder, header, netlist = ngspice.signoff_run()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        print(f"tune: corner setting missing or not a number ({error})", file=sys.stderr)
         return 1
 
     # tuning range of the loop filter, 0.2 V from either rail
