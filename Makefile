@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all models layout extracted typ pn trim fm-mim signoff rules test clean
+.PHONY: all models layout extracted typ pn trim fm-mim model-check signoff rules test clean
 
 all: models
 
@@ -45,6 +45,15 @@ typ: models
 
 pn: models
 	signoff sim signoff/bazlc.toml pn --corner $(CORNER)
+
+# model fitted from block runs at CORNER and checked against the whole oscillator
+model-check: models
+	signoff sim signoff/bazlc.toml model --corner $(CORNER)
+
+# the typical fit that the logic bench runs the model with
+model/bazlc_vco_tt.params: benches/model.py model/bazlc_vco.sv
+	signoff sim signoff/bazlc.toml model --corner tt
+	cp build/signoff/bazlc.sim.model/spec/model/tt/bazlc_vco.params $@
 
 trim: models
 	signoff sim signoff/bazlc.toml dc --corner tt --samples 0

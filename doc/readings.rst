@@ -173,3 +173,72 @@ The pn bench holds vbn, the tail mirror's gate and the well at their operating v
      - +0.1%
 
 The estimate at 1 MHz (-113.0 dBc/Hz for the core, -104.5 dBc/Hz for the reference) moved by less than 0.2 dB in every run.
+
+Settling for the control logic
+------------------------------
+
+The control logic's counts come from four runs outside CI, on the extracted core, tail and varactor with bank and buffer as schematics.
+
+The bias bench (``signoff sim signoff/bazlc.toml bias --corner C``) ramps the supply and iref from zero over 1 us with en low, runs 150 us, and reads the last time vbn enters 0.1% of its value at 150 us, counted from the start of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled within 0.1%
+     - vbn at 150 us
+   * - ss
+     - 54.5 us
+     - 1.022 V
+   * - tt
+     - 37.3 us
+     - 1.036 V
+   * - ff
+     - 21.6 us
+     - 1.023 V
+
+The settle bench at ss (``signoff sim signoff/bazlc.toml settle --corner ss``, code 4, vtune = vdd/2) reads the frequency over 20 cycles from each time after enable, against 4.6577 GHz at 1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - After enable
+     - 45 ns
+     - 95 ns
+     - 145 ns
+     - 195 ns
+     - 245 ns
+     - 295 ns
+   * - Short of the 1 us frequency
+     - 25.5 MHz
+     - 6.5 MHz
+     - 1.8 MHz
+     - 0.6 MHz
+     - 0.4 MHz
+     - 0.3 MHz
+
+The settle_change bench at ss (``signoff sim signoff/bazlc.toml settle_change --corner ss``, with ``--at change=1`` for the trim) starts at code 5 and trim 3, and 300 ns after enable either switches band bit 0 off (code 4) or takes the trim to code 0. It reads the frequency over 20 cycles from each time after the change, against the reading 700 ns after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the change
+     - 25 ns
+     - 50 ns
+     - 100 ns
+     - 150 ns
+     - 250 ns
+   * - band bit 0 off, short by
+     - 0.2 MHz
+     - 0.3 MHz
+     - 0.3 MHz
+     - 0.4 MHz
+     - 0.3 MHz
+   * - trim 3 to 0, short by
+     - 3.3 MHz
+     - 2.1 MHz
+     - 1.1 MHz
+     - 0.9 MHz
+     - 0.9 MHz
+
+A band bit settles within the reading's own scatter at ss. A trim step moves the tank's common mode and the well with it, and leaves a slow remainder near 1 MHz that the 700 ns reading has not finished either. The logic therefore waits 250 ns after enable and after a trim change, and 100 ns after a band change, which also covers the 75 ns that a bit switched off takes at tt. The real-number model steps the bank and the trim without delay, so the logic testbench checks these counts cycle by cycle and cannot judge whether they are long enough.

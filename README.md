@@ -31,8 +31,24 @@ The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cro
 | buffer | spice/buffer.spice | tp tn outp outn nbias en vdd vss |
 | coil | spice/coil.lib | tp tn ct |
 | bazlc (top level, with estimated wire loads) | spice/bazlc.spice | vdd vss iref en b0 b1 b2 t0 t1 vtune outp outn |
+| bazlc_vco (real-number model) | model/bazlc_vco.sv | en band[2:0] trim[1:0] vtune (real), clk amplitude (real) |
+| bazlc_ctrl (control logic) | rtl/bazlc_ctrl.sv | clk rst_n en_req band_req[2:0] trim_req[1:0], en band[2:0] trim[1:0] ready |
 
 The coil is a lumped model (two 0.5 nH halves with series loss for Q = 10 at 4.8 GHz), because the kit has no inductor model. The varicaps of both cores use sg13_hv_svaricap_tlevc, which `make models` writes from the kit's varicap with one change to its well diode (doc/failures.rst). LVS knows the varicap only by the kit's name, so signoff/core.toml compares the drawn varactor with a copy of the schematic that uses that name.
+
+## Control logic
+
+rtl/bazlc_ctrl.sv sits beside the macro in the PLL's 100 MHz clock domain and drives en, b2 to b0 and t1, t0. Every output is a register. An asynchronous reset (rst_n low) sets en = 0, band = 4, trim = 3 and ready = 0.
+
+| Event | Response |
+|---|---|
+| reset released | en stays low for 6000 cycles (60 us) while vbn settles, since vbn comes within 0.1% 54.5 us after power-up at ss (bias bench) |
+| en_req high, bias settled | en rises with the requested band and trim, and ready rises 25 cycles (250 ns) later |
+| band_req or trim_req changes with en high | the new code is applied once ready is high, and ready falls for 10 cycles (100 ns) |
+| a request made while ready is low | held and applied when the settle in progress ends, the latest value winning |
+| en_req low | en and ready fall on the next clock, and band and trim follow their requests directly |
+
+The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which leaves the frequency 0.4 MHz low 245 ns after enable at ss (settle bench). The change count covers a band bit switched off, which takes about 75 ns to come within 0.3 MHz (doc/readings.rst).
 
 ## Pins
 
@@ -95,7 +111,7 @@ layout/rules.py measures two of the kit's rules on the drawn cells in addition t
 
 ## Running
 
-The work needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The work needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Magic, Python 3.11 and `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -110,6 +126,11 @@ Other runs:
 |---|---|
 | `make signoff CFG=bazlc` | `signoff run` on signoff/bazlc.toml, every bench at every corner |
 | `make pn CORNER=ss` | the phase-noise estimate at one corner |
+| `make model-check CORNER=ss` | the model bench at one corner: block runs, the fit, the model in Icarus against the whole oscillator, f_err_pct (doc/model.rst) |
+| `make model/bazlc_vco_tt.params` | the typical fit that the logic bench runs the model with |
+| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run` of signoff/bazlc.toml |
+| `python3 benches/logic.py` | the control logic's testbench around the model and its reset test in Icarus |
+| `sh flow/run.sh` | the control logic through the stock OpenROAD flow on ihp-sg13g2, timed at the slow and fast corners with a 5% derate |
 | `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
 | `make fm-mim` | the fm bench on a copy whose varicaps are replaced by equal MIM in both cores (exits non-zero when that copy misses the rejection row, as it does) |
 | `make models` | build/models/svaricap_tlevc.lib from the kit |
@@ -137,6 +158,9 @@ Each bench prints its figures as `name = value`. typ, osc, startup, dc and push 
 | fm | rejection_db, sb_core_dbc, sb_ref_dbc, ct_20mhz_mv, gate_well_20mhz_mv | both cores at code 4, each in a deck of its own, with a 20 MHz tone of 150 uA into the tail, read over four tone periods from 250 ns |
 | pn | l_1mhz_dbc, l_1mhz_leeson_dbc, l_1mhz_fm_dbc, q, f_noise | .noise and short transients for the sensitivities |
 | push | mhz_per_v | code 4 at vdd plus and minus 60 mV, read from 252 ns |
+| model | f_err_pct, t90_ns, period_jitter_fs | block runs fit the real-number model, which Icarus runs at six points of the whole oscillator that the fit never sees (doc/model.rst) |
+| logic | failures, unknown_outputs | benches/logic_tb.sv checks the control logic cycle by cycle around the model, and benches/logic_reset_tb.sv counts X or Z outputs from power-up and after reset |
+| flow | setup_slack_ns, hold_slack_ns, drc_violations | flow/run.sh, the stock flow with the slow and fast corners, then each corner timed alone on the routed design with its parasitics and the derate |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the Leeson term takes F from .noise at the quiescent point, and the FM terms multiply sensitivities from transients by noise densities from .noise.
 
@@ -145,6 +169,8 @@ The phase-noise figure is an estimate. ngspice has no periodic noise analysis an
 - doc/design_review.rst: the review's findings and the bench that covers each
 - doc/failures.rst: design failures met, with cause and fix
 - doc/crossings.rst: runs at the crossings of the supply against the device corners
+- doc/datasheet.md: the datasheet, generated by `make datasheet`
+- doc/model.rst: the real-number model, its fit and its error at each corner
 - doc/readings.rst: the time step, the reading windows, the zero-tone floor of the fm bench and the other records that back the readings
 
 The reference is M. Rodwell, "Oscillator phase noise", UCSB ECE 145B / 218B notes.
