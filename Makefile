@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all models layout extracted typ pn trim fm-mim model-check signoff rules test clean
+.PHONY: all models layout extracted typ pn trim fm-mim model-check signoff datasheet rules test clean
 
 all: models
 
@@ -72,6 +72,12 @@ fm-mim: models
 
 signoff: models
 	signoff run signoff/$(CFG).toml
+
+# doc/datasheet.md and its plots from a sign-off run of signoff/bazlc.toml (the model runs again in Icarus)
+RUN ?= build/signoff/bazlc
+datasheet:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[plot]"
+	python3 doc/datasheet.py $(RUN)
 
 rules:
 	@test -n "$(wildcard build/layout/*.gds)" || { echo "rules: no GDS in build/layout" >&2; exit 1; }
