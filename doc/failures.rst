@@ -147,3 +147,18 @@ Phase-noise stretch row after the device terms
 ----------------------------------------------
 
 The first stage's estimate met the stretch row of -114 dBc/Hz at tt with -114.5 dBc/Hz. The estimate now adds the FM terms of the core's own transistors and reads every sensitivity from a settled oscillator, and the core is the extracted one with the bank's fixed MIM. At tt (CI at commit 7375463) it gives -113.0 dBc/Hz: the Leeson term -117.1 dBc/Hz (Q = 8.9, F = 4.6), the well -119.3, the tail -120.1 and the PMOS pair -120.7 dBc/Hz. The PMOS pair's term is new (its devices turn a DC current into frequency at -10.6 MHz/mA each). The row gates nothing and no attempt has been made on it yet. The largest terms point at the tank's loaded Q and at the well filter's resistance, both of which trade against the band and the loop's third pole.
+
+Model envelope counted the idle wait as growth
+----------------------------------------------
+
+The first cut of model/bazlc_vco.sv set its enabled state as soon as en rose and then solved the envelope over the whole step that had just ended. When en rose after a long wait with the core off, that step was the idle wait itself (up to the next edge), so the amplitude jumped towards its final value at the enable edge instead of growing from the start-up amplitude. The model now solves each step with the state that held during it, and only then takes the new state of en, starting the envelope from the start-up amplitude at the edge. benches/model_tb.sv raises en after 1 us with the core off, and tests/test_model.py checks the t90 that follows against the envelope's closed form.
+
+Trim change covered by the band count
+-------------------------------------
+
+The first control logic raised ready after CHANGE_CYCLES (100 ns) after any band or trim request. The settle_change bench at ss showed that a band bit settles within the reading's own scatter from 25 ns, but a trim step from code 3 to 0 moves the tank's common mode and the well with it, and is still 1.1 MHz short 100 ns after the change and 0.9 MHz at 250 ns (doc/readings.rst). A trim request now waits TRIM_CYCLES (250 ns), the same as enable, and benches/logic_tb.sv checks both counts.
+
+Icarus reads an underscore as part of a number
+----------------------------------------------
+
+Icarus's ``$sscanf`` takes an underscore inside a decimal field as a digit separator, as Verilog's number syntax does: with the format ``"c_bank_%d_%d"`` the key ``c_bank_4_2`` reads as one field of 42 and the count of fields read is 1 (Icarus 13.0, checked with a two-line module outside CI). A parameter file whose indices are joined to the key by underscores therefore cannot be read field by field. The model's parameter file gives each index as a number of its own (``c_bank 4 0 value``), the model reads the key with ``%s`` first and then the fields its key needs, any line it cannot read in full stops the run with $fatal, and a final count of unset parameters fails the load.

@@ -44,11 +44,12 @@ rtl/bazlc_ctrl.sv sits beside the macro in the PLL's 100 MHz clock domain and dr
 |---|---|
 | reset released | en stays low for 6000 cycles (60 us) while vbn settles, since vbn comes within 0.1% 54.5 us after power-up at ss (bias bench) |
 | en_req high, bias settled | en rises with the requested band and trim, and ready rises 25 cycles (250 ns) later |
-| band_req or trim_req changes with en high | the new code is applied once ready is high, and ready falls for 10 cycles (100 ns) |
+| band_req changes with en high | the new code is applied once ready is high, and ready falls for 10 cycles (100 ns) |
+| trim_req changes with en high | the new code is applied once ready is high, and ready falls for 25 cycles (250 ns) |
 | a request made while ready is low | held and applied when the settle in progress ends, the latest value winning |
 | en_req low | en and ready fall on the next clock, and band and trim follow their requests directly |
 
-The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which leaves the frequency 0.4 MHz low 245 ns after enable at ss (settle bench). The change count covers a band bit switched off, which takes about 75 ns to come within 0.3 MHz (doc/readings.rst).
+The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which leaves the frequency 0.4 MHz low 245 ns after enable at ss (settle bench). The band count covers a band bit switched off, which takes about 75 ns to come within 0.3 MHz at tt and is within 0.4 MHz from 25 ns at ss. A trim step moves the well with the tank's common mode and is still 0.9 MHz short 250 ns after it at ss, so a trim change waits as long as enable (settle_change bench, doc/readings.rst).
 
 ## Pins
 
@@ -95,7 +96,7 @@ The 20 MHz tone of 150 uA gives FM sidebands of -35.2, -40.9 and -31.6 dBc on th
 
 At 100 kHz the complementary core lies 9.7 dB below the reference at tt (7.3 to 11.1 dB over the corners). In the reference the tail current (-80.2 dBc/Hz at 100 kHz) and the NMOS pair's own noise (-82.8 dBc/Hz) dominate, because its a2 turns both into frequency at about 47 MHz/mA. The complementary core turns tail current into frequency at 9.7 MHz/mA and its NMOS pair's noise at 1 MHz/mA, so its close-in noise is set by the PMOS pair (-90.8 dBc/Hz at 100 kHz, -10.6 MHz/mA per device), the tail (-93.7 dBc/Hz) and the well node (-99.3 dBc/Hz). At 1 MHz the Leeson term (-117.1 dBc/Hz at tt, Q = 8.9, F = 4.6) and the FM terms of the well, the tail and the PMOS pair (-119 to -121 dBc/Hz each) are of the same size, which leaves the stretch row of -114 dBc/Hz 1 dB short.
 
-signoff/pending lists what is not met or not built, with its figures: the model, the logic and its flow, the datasheet and their two faults, the tail mirror, which runs in shallow triode while the core oscillates (tail_margin_v -15 mV at tt, -45 mV at ss), and the balance of the core, which the trim cannot reach (doc/failures.rst).
+signoff/pending lists what is not met, with its figures: the phase-noise stretch row, the tail mirror, which runs in shallow triode while the core oscillates (tail_margin_v -15 mV at tt, -45 mV at ss), and the balance of the core, which the trim cannot reach (doc/failures.rst).
 
 ![sub-bands](doc/tuning.png)
 
