@@ -65,25 +65,29 @@ The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 7375463 (17 minutes on 8 cores), with the dc bench's mismatch row from its later command-bench form (`signoff sim signoff/bazlc.toml dc`, 20 samples). In every run core, tail and varactor are the extracted layouts, and bank, buffer and coil are schematics with estimated loads on the rails between cells. signoff's own table calls every row "on the schematic" for that reason, because two of the five cells are not drawn. The phase-noise figures are estimates.
+The figures below come from `.ci/run` on a clean clone at commit 0f7962f (19 minutes on 8 cores, SIGNOFF PASS on both configurations); the table is that run's spec/table.md. In every run core, tail and varactor are the extracted layouts, and bank, buffer and coil are schematics with estimated loads on the rails between cells. signoff's own table calls every transistor row "on the schematic" for that reason, because two of the five cells are not drawn. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, with its error 0.245% at tt, 0.167% at ss and 0.393% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow corner (setup slack 5.934 ns, hold 0.433 ns) and fast corner (setup 7.139 ns, hold 0.182 ns). doc/datasheet.md gives the same run over corners, with its curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| frequency at code 4, vtune = vdd/2 | 4.6 to 5.0 | 4.7252 | GHz | tt | 4.7252 | 4.7252 | met |
-| supply current, oscillating | at most 6 | 4.544 | mA | tt | 4.544 | 4.544 | met |
-| lowest frequency over codes and vtune | at most 4.6 | 4.471 | GHz | ff | 4.3076 | 4.471 | met |
-| highest frequency over codes and vtune | at least 5 | 5.3029 | GHz | ss | 5.3029 | 5.3932 | met |
-| smallest sub-band overlap | at least 0 | 101.6 | MHz | ss | 101.6 | 136.7 | met |
-| smallest differential peak amplitude, buffer loaded | at least 0.5 | 0.741 | V | ss | 0.741 | 0.842 | met |
-| enable to 90% amplitude | at most 50 | 7.95 | ns | ss | 7.95 | 7.95 | met |
-| phase noise at 1 MHz (estimate) | at most -107 | -112.8 | dBc/Hz | ss | -113.0 | -112.8 | met |
-| phase noise at 1 MHz, stretch (estimate) | at most -114 | -113.0 | dBc/Hz | tt | -113.0 | -113.0 | missed (stretch) |
-| tail-tone FM sideband below the reference core's | at least 10 | 16.6 | dB | ff | 16.6 | 24.4 | met |
-| tail-tone FM rejection, stretch | at least 20 | 20.2 | dB | tt | 20.2 | 20.2 | met (stretch) |
-| model frequency error | at most 1 | | % | | | | not built |
-| supply pushing (reported only) | none | -272 | MHz/V | tt | -272 | -261 | measured |
-| spread of a2/a1, 20 mismatch samples (reported only) | none | 0.0117 | 1/V | tt | | | measured |
-| logic bench, reset test, flow slack and routing | | | | | | | not built |
+| whole oscillator oscillates in band at mid code and mid tuning voltage (transistors) | at least 4.6, at most 5 | 4.7252 | GHz | tt | 4.7252 | 4.7252 | met on the schematic |
+| supply current, core, tail, buffer and bias, oscillating (transistors) | at most 6 | 4.5445 | mA | tt | 4.5445 | 4.5445 | met on the schematic |
+| lowest frequency over band codes and tuning range (extracted transistors) | at most 4.6 | 4.471 | GHz | ff | 4.3076 | 4.471 | met on the schematic |
+| highest frequency over band codes and tuning range (extracted transistors) | at least 5 | 5.3029 | GHz | ss | 5.3029 | 5.3932 | met on the schematic |
+| smallest overlap of frequency-adjacent sub-bands within 4.6 to 5.0 GHz (extracted transistors) | at least 0 | 101.6 | MHz | ss | 101.6 | 136.7 | met on the schematic |
+| smallest differential peak amplitude over the band, buffer loaded by the divider (extracted transistors) | at least 0.5 | 0.74074 | V | ss | 0.74074 | 0.84212 | met on the schematic |
+| enable to 90% of final amplitude (transistors) | at most 50 | 7.9507 | ns | ss | 7.9507 | 7.9507 | met on the schematic |
+| estimated phase noise at 1 MHz offset, from extracted .noise (estimate) | at most -107 | -112.78 | dBc/Hz | ss | -112.98 | -112.78 | met on the schematic |
+| estimated phase noise at 1 MHz offset (estimate) | at most -114 | -112.98 | dBc/Hz | tt | -112.98 | -112.98 | missed on the schematic (stretch) |
+| 20 MHz tail tone of 5% of tail current, FM sideband below the reference core's, mid-band, trim at the typical code (transistors) | at least 10 | 16.63 | dB | ff | 16.63 | 24.431 | met on the schematic |
+| tail-tone FM sideband rejection (transistors) | at least 20 | 20.199 | dB | tt | 20.199 | 20.199 | met on the schematic (stretch) |
+| largest frequency error of the real-number model against the transistors (model) | at most 1 | 0.3928 | % | ff | 0.16694 | 0.3928 | met on the schematic |
+| supply pushing at mid-band (transistors), reported only | no limit | -271.89 | MHz/V | tt | -271.89 | -261.26 | measured on the schematic (stretch) |
+| spread of a2/a1 from the DC sweep of the core, fixed-seed mismatch, reported only | no limit | 0.011689 | 1/V | tt, sigma of 20 samples | 0.011689 | 0.011689 | measured on the schematic (stretch) |
+| self-checking bench of the control logic around the real-number model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 5.934 | ns | tt | 5.934 | 5.934 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1821 | ns | tt | 0.1821 | 0.1821 | met |
+| violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The 20 MHz tone of 150 uA gives FM sidebands of -35.2, -40.9 and -31.6 dBc on the complementary core at tt, ss and ff, against -15.0, -16.5 and -15.0 dBc on the NMOS-only reference. The same bench with the tone set to zero reads at least 31 dB lower (doc/readings.rst). The rejection is 17.2 and 13.7 dB at the two ends of vtune at tt, and 16.4 to 16.8 dB over 8 mismatch samples at ff.
 
