@@ -40,22 +40,22 @@ doc/core_layout.png: layout/plot.py
 	$(MAKE) layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
 
-typ: models
+typ: models extracted
 	signoff sim signoff/bazlc.toml typ --corner tt
 
-pn: models
+pn: models extracted
 	signoff sim signoff/bazlc.toml pn --corner $(CORNER)
 
 # model fitted from block runs at CORNER and checked against the whole oscillator
-model-check: models
+model-check: models extracted
 	signoff sim signoff/bazlc.toml model --corner $(CORNER)
 
 # the typical fit that the logic bench runs the model with
-model/bazlc_vco_tt.params: benches/model.py model/bazlc_vco.sv
+model/bazlc_vco_tt.params: benches/model.py model/bazlc_vco.sv | models extracted
 	signoff sim signoff/bazlc.toml model --corner tt
 	cp build/signoff/bazlc.sim.model/spec/model/tt/bazlc_vco.params $@
 
-trim: models
+trim: models extracted
 	signoff sim signoff/bazlc.toml dc --corner tt --samples 0
 	signoff sim signoff/bazlc.toml trim --corner tt
 
@@ -70,12 +70,12 @@ fm-mim: models
 	sed -i -e '/^xvar1 /c\xvm tp tn cap_cmim w=10.3u l=10.3u' -e '/^xvar2 /d' build/fm_mim/benches/ref_core.spice
 	cd build/fm_mim && git init -q && signoff sim signoff/bazlc.toml fm --corner tt
 
-signoff: models
+signoff: models extracted
 	signoff run signoff/$(CFG).toml
 
 # doc/datasheet.md and its plots from a sign-off run of signoff/bazlc.toml (the model runs again in Icarus)
 RUN ?= build/signoff/bazlc
-datasheet:
+datasheet: models extracted
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[plot]"
 	python3 doc/datasheet.py $(RUN)
 

@@ -16,14 +16,16 @@ xmcopy dcopy nbcopy 0 0 sg13_lv_nmos w=1350u l=1u ng=90
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.xtail.dt) v(xdut.tail)
+
+* every node is kept from 20 ns, for the terminal voltages that the post script reads
 let high = @vdd[dc]
 set high = $&high
 set low = 0.2
 set top = "$&high - 0.2"
 
 * code 0, low-capacitance end
-tran 5p 35n 0 5p
+tran 5p 35n 20n 5p
+write osc_c0.raw
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vbuf = v(outp) - v(outn)
 meas tran a0 pp vdiff from=20n to=35n
@@ -38,7 +40,8 @@ set mar0 = "$&m0"
 * code 4, mid tuning
 alter @vb2[pwl] = [ 0 $high 1 $high ]
 alter vtn dc = 0.6
-tran 5p 35n 0 5p
+tran 5p 35n 20n 5p
+write osc_c4.raw
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vbuf = v(outp) - v(outn)
 meas tran a4 pp vdiff from=20n to=35n
@@ -54,7 +57,8 @@ set mar4 = "$&m4"
 alter @vb1[pwl] = [ 0 $high 1 $high ]
 alter @vb0[pwl] = [ 0 $high 1 $high ]
 alter vtn dc = $low
-tran 5p 35n 0 5p
+tran 5p 35n 20n 5p
+write osc_c7.raw
 let vdiff = v(xdut.tp) - v(xdut.tn)
 let vbuf = v(outp) - v(outn)
 meas tran a7 pp vdiff from=20n to=35n

@@ -162,3 +162,8 @@ Icarus reads an underscore as part of a number
 ----------------------------------------------
 
 Icarus's ``$sscanf`` takes an underscore inside a decimal field as a digit separator, as Verilog's number syntax does: with the format ``"c_bank_%d_%d"`` the key ``c_bank_4_2`` reads as one field of 42 and the count of fields read is 1 (Icarus 13.0, checked with a two-line module outside CI). A parameter file whose indices are joined to the key by underscores therefore cannot be read field by field. The model's parameter file gives each index as a number of its own (``c_bank 4 0 value``), the model reads the key with ``%s`` first and then the fields its key needs, any line it cannot read in full stops the run with $fatal, and a final count of unset parameters fails the load.
+
+Off bank plates at vdd
+----------------------
+
+The osc bench's terminal voltages (doc/voltages.rst) showed the bank's switches above the model cards' 1.5 V at every corner: at code 0 the LSB switch reached 1.573 V from drain to bulk at tt and 1.625 V from drain to gate at ff (extracted core, bank schematic). An off bit's plates were held at vdd through 25 kohm and carry about 0.74 of the tank swing, while the switch's gate and bulk sit at vss. The plates of an off bit now sit at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that runs from that rail. After the change the largest terminal voltage is 1.447 V at tt, on the core's NMOS gates, and the bank's own devices stay below 1.17 V. The off state's junctions see less reverse bias, which costs 24 MHz at the top of the band at ss (f_high 5.279 GHz against 5.303 GHz, ``tune``) and moves f_low at ff by less than 1 MHz.

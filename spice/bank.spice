@@ -1,10 +1,19 @@
 .subckt bank tp tn b0 b1 b2 vdd vss
 
+* off-plate bias
+* An off bit's plates carry about 0.74 of the tank swing. Held at vdd they peaked near 1.6 V against the
+* switch's grounded gate and bulk at ff, so they sit at 0.6 vdd instead, near the tank's common mode.
+xrpt vdd vpb vss rhigh w=0.5u l=16u b=0    ; about 48 kohm, with xrpb 10 uA from vdd
+xrpb vpb vss vss rhigh w=0.5u l=24u b=0    ; about 72 kohm, sets 0.6 vdd for every corner of the resistor
+xcpb vpb vss cap_cmim w=26u l=26u          ; 1 pF, holds vpb while a bit's plates recharge
+
 * lsb drive
 xn0a n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; static pin, minimum size
 xp0a n0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; twice the nmos for a centred trip point
 xn0b g0 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; lsb gate is light
 xp0b g0 n0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as xp0a
+xn0c pb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; plates to vss with the bit on
+xp0c pb0 b0 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; plates to vpb with the bit off, wide because vpb leaves it little overdrive at ss
 
 * lsb, 61 ff on
 xc0p tp l0 cap_cmim w=8.97u l=8.97u   ; 122 ff, two in series give 61 ff on
@@ -12,14 +21,16 @@ xc0n r0 tn cap_cmim w=8.97u l=8.97u   ; as xc0p
 xs0 l0 g0 r0 vss sg13_lv_nmos w=80u l=0.13u ng=40   ; 8 ohm on, and its off load sets 16 ff off for a 45 ff step
 xd0l l0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; pulls the plate down fast, small to keep the off load low
 xd0r r0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
-xr0l l0 n0 vss rppd w=0.5u l=48u   ; 25 kohm, large against the tank's 300 ohm
-xr0r r0 n0 vss rppd w=0.5u l=48u   ; as xr0l
+xr0l l0 pb0 vss rppd w=0.5u l=48u   ; 25 kohm, large against the tank's 300 ohm
+xr0r r0 pb0 vss rppd w=0.5u l=48u   ; as xr0l
 
 * bit 1 drive
 xn1a n1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as the lsb drive
 xp1a n1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
 xn1b g1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as the lsb drive
 xp1b g1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
+xn1c pb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xn0c
+xp1c pb1 b1 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; as xp0c
 
 * bit 1, 122 ff on
 xc1pa tp l1 cap_cmim w=8.97u l=8.97u   ; unit plates repeated for ratio matching
@@ -29,14 +40,16 @@ xc1nb r1 tn cap_cmim w=8.97u l=8.97u   ; unit plate
 xs1 l1 g1 r1 vss sg13_lv_nmos w=160u l=0.13u ng=80   ; twice the lsb, same q
 xd1l l1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
 xd1r r1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
-xr1l l1 n1 vss rppd w=0.5u l=48u   ; as xr0l
-xr1r r1 n1 vss rppd w=0.5u l=48u   ; as xr0l
+xr1l l1 pb1 vss rppd w=0.5u l=48u   ; as xr0l
+xr1r r1 pb1 vss rppd w=0.5u l=48u   ; as xr0l
 
 * msb drive
 xn2a n2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as the lsb drive
 xp2a n2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
 xn2b g2 n2 vss vss sg13_lv_nmos w=1u l=0.13u   ; doubled to drive the msb gate
 xp2b g2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u   ; doubled to drive the msb gate
+xn2c pb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xn0c
+xp2c pb2 b2 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; as xp0c
 
 * msb, 244 ff on
 xc2pa tp l2 cap_cmim w=8.97u l=8.97u   ; unit plate
@@ -50,8 +63,8 @@ xc2nd r2 tn cap_cmim w=8.97u l=8.97u   ; unit plate
 xs2 l2 g2 r2 vss sg13_lv_nmos w=320u l=0.13u ng=160   ; four times the lsb, 2.1 ohm against the 5 ohm limit
 xd2l l2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
 xd2r r2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
-xr2l l2 n2 vss rppd w=0.5u l=48u   ; as xr0l
-xr2r r2 n2 vss rppd w=0.5u l=48u   ; as xr0l
+xr2l l2 pb2 vss rppd w=0.5u l=48u   ; as xr0l
+xr2r r2 pb2 vss rppd w=0.5u l=48u   ; as xr0l
 
 * fixed part
 xcfa tp tn cap_cmim w=4.5u l=4.5u   ; 30 fF, with xcfb moves the band down about 2.5% so that code 7 reaches 4.6 GHz with fast mim at ss
