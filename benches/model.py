@@ -106,6 +106,8 @@ class Blocks:
                 self.well_share = rows(path, "well_kick", 1)[0][0]
         self.tunes = sorted({vtune for _, vtune in self.varactor[0][1]})
 
+        self.enable = rows(folder / "enable" / "enable.txt", "enable", 2)
+
         path = folder / "passive" / "passive.txt"
         self.resistance, self.inductance = rows(path, "coil", 2)[0]
         self.bank = {}
@@ -163,6 +165,41 @@ def solve(blocks, wire, code, trim, vtune):
     return a, omega / (2 * math.pi), c, g_loss
 
 
+def turn_on(enable, g_settled, g_loss, t90_settled):
+    """Time constant of a first-order rise of the growth rate that loses as much growth as the enable run.
+
+    Each cycle after enable loses growth in proportion to its shortfall in net conductance from the settled
+    one, summed up to the start-up's own t90, since later cycles barely move t90. A cycle with net loss counts
+    as no growth, not as decay, because the tank's noise holds the swing at its thermal level then.
+    """
+    period = enable[1][0] - enable[0][0]
+    settled = g_settled + g_loss
+
+    def lost(end):
+        return sum(period * (1 - min(g + g_loss, 0) / settled) for after, g in enable if after < end)
+
+    t90 = t90_settled
+    for _ in range(50):
+        if t90 > enable[-1][0]:
+            raise FitError(f"start-up reaches t90 at {t90 * 1e9:.2f} ns, after the enable run's "
+                           f"{enable[-1][0] * 1e9:.2f} ns")
+        step = t90_settled + lost(t90)
+        if abs(step - t90) < 1e-13:
+            break
+        t90 = step
+    else:
+        raise FitError("the growth lost after enable does not converge")
+    loss = t90 - t90_settled
+    if loss <= 0:
+        raise FitError("the enable run grows faster than the settled core")
+
+    # the model loses tau (1 - exp(-t/tau)) by time t
+    tau = loss
+    for _ in range(50):
+        tau = loss / (1 - math.exp(-t90 / tau))
+    return tau, t90
+
+
 def parameters(blocks, wire, vdd, temperature):
     values = {"inductance": blocks.inductance, "resistance": blocks.resistance, "c_wire": wire}
     table = []
@@ -193,6 +230,11 @@ def parameters(blocks, wire, vdd, temperature):
     values["growth_tau"] = 2 * c / -g_small
     values["ring_tau"] = 2 * c / g_loss
     values["amplitude_start"] = math.sqrt(2 * phasenoise.BOLTZMANN * kelvin / c)
+
+    # growth held back after enable, from the enable run at the same small swing
+    start = values["amplitude_start"]
+    t90_settled = values["growth_tau"] / 2 * math.log((a ** 2 / start ** 2 - 1) / (1 / 0.81 - 1))
+    values["turn_on_tau"], t90 = turn_on(blocks.enable, blocks.active[TRIM_HELD][0][1], g_loss, t90_settled)
     values["well_tau"] = blocks.well_tau
     values["well_kick"] = blocks.well_share * (blocks.cm(a) - blocks.ct_off)
 
@@ -205,7 +247,8 @@ def parameters(blocks, wire, vdd, temperature):
 
     text = "".join(f"{key} {value:.6g}\n" for key, value in values.items()) + "\n".join(table) + "\n"
     summary = {"amplitude_mid_v": a, "q_tank": q, "noise_factor": factor, "leeson_1mhz_dbc": leeson,
-               "growth_tau_ns": values["growth_tau"] * 1e9, "period_jitter_fs": values["period_jitter"] * 1e15}
+               "growth_tau_ns": values["growth_tau"] * 1e9, "turn_on_tau_ns": values["turn_on_tau"] * 1e9,
+               "t90_fit_ns": t90 * 1e9, "period_jitter_fs": values["period_jitter"] * 1e15}
     return text, summary
 
 
@@ -228,10 +271,11 @@ def icarus(folder, params, points):
         if words and words[0] == "point":
             results[(int(words[1]), int(words[2]), round(float(words[3]), 3))] = float(words[4])
         elif words and words[0] == "t90":
-            results.setdefault("t90", float(words[4]))
-    missing = [point for point in points if (point[0], point[1], round(point[2], 3)) not in results]
+            results[("t90", int(words[1]), int(words[2]), round(float(words[3]), 3))] = float(words[4])
+    missing = [point for point in points if (point[0], point[1], round(point[2], 3)) not in results
+               or ("t90", point[0], point[1], round(point[2], 3)) not in results]
     if missing:
-        raise FitError(f"the model gave no frequency at {missing}")
+        raise FitError(f"the model gave no frequency or no t90 at {missing}")
     return results
 
 
@@ -268,7 +312,9 @@ def main():
                           {"cm": f"{cm:.4f}"})
                      for index, cm in enumerate((centre - spread / 2, centre + spread / 2))]
                     + [deck("model_passive.spice", folder / "passive", None, header, netlist,
-                            {"cm": f"{centre:.4f}"})])
+                            {"cm": f"{centre:.4f}"}),
+                       deck("model_enable.spice", folder / "enable", None, header, netlist,
+                            {"trim1": TRIM_HELD >> 1, "trim0": TRIM_HELD & 1})])
         blocks = Blocks(folder, vdd)
         wire = wire_capacitance(ROOT / "spice" / "bazlc.spice")
         text, summary = parameters(blocks, wire, vdd, temperature)
@@ -306,7 +352,7 @@ def main():
               f"model {modelled[(code, trim, vtune)] / 1e9:.5f} GHz, {error:+.3f}%")
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
-    print(f"t90_ns = {modelled['t90'] * 1e9:.6g}")
+    print(f"t90_ns = {modelled[('t90', 4, TRIM_HELD, round(vdd / 2, 3))] * 1e9:.6g}")
     print(f"f_err_pct = {max(errors):.6g}")
     return 0
 

@@ -167,3 +167,10 @@ Off bank plates at vdd
 ----------------------
 
 The osc bench's terminal voltages (doc/voltages.rst) showed the bank's switches above the model cards' 1.5 V at every corner: at code 0 the LSB switch reached 1.573 V from drain to bulk at tt and 1.625 V from drain to gate at ff (extracted core, bank schematic). An off bit's plates were held at vdd through 25 kohm and carry about 0.74 of the tank swing, while the switch's gate and bulk sit at vss. The plates of an off bit now sit at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that runs from that rail. After the change the largest terminal voltage is 1.447 V at tt, on the core's NMOS gates, and the bank's own devices stay below 1.17 V. The off state's junctions see less reverse bias, which costs 24 MHz at the top of the band at ss (f_high 5.279 GHz against 5.303 GHz, ``tune``) and moves f_low at ff by less than 1 MHz.
+
+Model start-up from the tail alone
+----------------------------------
+
+The model's first start-up grew from the enable edge and read t90 near 4.9 ns at ss against the startup bench's 7.95 ns. A slow tail was expected, but the tail cell alone does not show one. With en raised through 500 ohm with a 100 ps edge and its node held at 0.13 V, the oscillating tail voltage at ss, the core current reaches 90% of its final 2.50 mA within 0.1 ns and overshoots to 3.8 mA, because the switch's drain step kicks nbias from 0.367 to 0.401 V. It settles over about 20 ns (ngspice at ss, a temporary deck that was not kept). A delay fitted to that run would have left the model as fast as before.
+
+A probe run of the whole oscillator at ss (30 ns from en low, extracted core, at commit 92d4c74, not kept) showed the cause in the core. About 1 ns after enable the tank's common mode has fallen from 0.97 to 0.61 V and the coupled NMOS gates have followed it from vbn (1.02 V) to 0.72 V. The tail node is at 0.03 V, so the mirror runs in deep triode, and the supply current is 2.1 mA against 4.0 mA 5 ns after enable, while the gates recover through their 10 kohm resistors. The model bench now runs core, tail and buffer together with en raised under a 0.05 V swing, and the model's growth rate rises with the time constant fitted from that run (doc/model.rst). The bench also read the model's t90 at code 0 and 0.2 V, which is not the startup bench's point, and now reads it at code 4 and vdd/2.

@@ -22,7 +22,7 @@ module bazlc_vco (
   real swing [SWINGS];
   real tune [TUNES];
   real amplitude_band [8];
-  real growth_tau, ring_tau, amplitude_start, well_tau, well_kick, period_jitter;
+  real growth_tau, turn_on_tau, ring_tau, amplitude_start, well_tau, well_kick, period_jitter;
   int  tunes;
 
   real well;
@@ -96,6 +96,7 @@ module bazlc_vco (
     resistance = UNSET;
     c_wire = UNSET;
     growth_tau = UNSET;
+    turn_on_tau = UNSET;
     ring_tau = UNSET;
     amplitude_start = UNSET;
     well_tau = UNSET;
@@ -124,6 +125,7 @@ module bazlc_vco (
       else if (key == "resistance") resistance = value;
       else if (key == "c_wire") c_wire = value;
       else if (key == "growth_tau") growth_tau = value;
+      else if (key == "turn_on_tau") turn_on_tau = value;
       else if (key == "ring_tau") ring_tau = value;
       else if (key == "amplitude_start") amplitude_start = value;
       else if (key == "well_tau") well_tau = value;
@@ -145,8 +147,8 @@ module bazlc_vco (
     // every entry must be given
     count = 0;
     if (inductance == UNSET || resistance == UNSET || c_wire == UNSET || growth_tau == UNSET ||
-        ring_tau == UNSET || amplitude_start == UNSET || well_tau == UNSET || well_kick == UNSET ||
-        period_jitter == UNSET || tunes < 2) count++;
+        turn_on_tau == UNSET || ring_tau == UNSET || amplitude_start == UNSET || well_tau == UNSET ||
+        well_kick == UNSET || period_jitter == UNSET || tunes < 2) count++;
     for (i = 0; i < SWINGS; i++) begin
       if (swing[i] == UNSET) count++;
       for (k = 0; k < 4; k++) if (c_active[k][i] == UNSET) count++;
@@ -158,7 +160,7 @@ module bazlc_vco (
     if (count > 0) $fatal(1, "bazlc_vco: %0d parameters missing from %s", count, path);
   endtask
 
-  real elapsed, half;
+  real elapsed, half, since, growth;
   realtime last;
   logic enabled;
   string path;
@@ -198,17 +200,20 @@ module bazlc_vco (
       end
       elapsed = ($realtime - last) * 1.0e-12;
 
-      // well filter, and envelope dA/dt = A/tau (1 - A^2/Af^2) solved over the step
+      // well filter, and envelope dA/dt = (1 - exp(-t/ton)) A/tau (1 - A^2/Af^2), t from enable, solved over the step
       well = well + (vtune - well) * (1.0 - $exp(-elapsed / well_tau));
       if ($abs(well - vtune) < 1.0e-6) well = vtune;
-      if (enabled)
+      if (enabled) begin
+        growth = elapsed - turn_on_tau * ($exp(-since / turn_on_tau) - $exp(-(since + elapsed) / turn_on_tau));
+        since = since + elapsed;
         amplitude = amplitude_final / $sqrt(1.0 + ((amplitude_final / amplitude) ** 2 - 1.0) *
-                                            $exp(-2.0 * elapsed / growth_tau));
-      else
+                                            $exp(-2.0 * growth / growth_tau));
+      end else
         amplitude = amplitude * $exp(-elapsed / ring_tau);
 
       // the tank's common mode moves when the tail switches, and the well follows it
       if (en && !enabled) begin
+        since = 0.0;
         well = well + well_kick;
         if (amplitude < amplitude_start) amplitude = amplitude_start;
       end else if (!en && enabled) begin

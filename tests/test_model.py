@@ -91,10 +91,39 @@ def test_solve_fails_without_a_crossing():
         model.solve(Linear(0.0), 10e-15, 3, 3, 0.5)
 
 
+# growth after enable
+
+def enable_rows(net, period=10e-12, stop=30e-9):
+    """Conductance of each cycle after enable, for a net conductance net(t) against a 4 mS loss."""
+    return [[k * period, net(k * period) - 4e-3] for k in range(round(stop / period))]
+
+
+def test_turn_on_gives_back_a_first_order_rise():
+    rows = enable_rows(lambda t: -5e-3 * (1 - math.exp(-t / 2e-9)))
+    tau, t90 = model.turn_on(rows, -9e-3, 4e-3, 5e-9)
+    assert tau == pytest.approx(2e-9, rel=0.01)
+    assert t90 - tau * (1 - math.exp(-t90 / tau)) == pytest.approx(5e-9, rel=0.01)
+
+
+def test_turn_on_counts_net_loss_as_no_growth():
+    # 1 ns of net loss, then the settled core, delays t90 by 1 ns
+    rows = enable_rows(lambda t: 3e-3 if t < 1e-9 else -5e-3)
+    tau, t90 = model.turn_on(rows, -9e-3, 4e-3, 5e-9)
+    assert t90 == pytest.approx(6e-9, abs=20e-12)
+    assert tau * (1 - math.exp(-t90 / tau)) == pytest.approx(1e-9, abs=20e-12)
+
+
+def test_turn_on_fails_on_a_short_run():
+    rows = enable_rows(lambda t: -5e-3 * (1 - math.exp(-t / 2e-9)), stop=5e-9)
+    with pytest.raises(model.FitError):
+        model.turn_on(rows, -9e-3, 4e-3, 5e-9)
+
+
 # the model in Icarus
 
 def params_text(drop=None, extra=""):
-    lines = ["inductance 1e-09", "resistance 2.0", "c_wire 1e-14", "growth_tau 5e-10", "ring_tau 6e-10",
+    lines = ["inductance 1e-09", "resistance 2.0", "c_wire 1e-14", "growth_tau 5e-10", "turn_on_tau 1e-09",
+             "ring_tau 6e-10",
              "amplitude_start 1e-4", "well_tau 3e-08", "well_kick -0.4", "period_jitter 0"]
     lines += [f"swing {i} {s}" for i, s in enumerate(SWINGS)]
     lines += [f"tune {k} {v}" for k, v in enumerate(TUNES)]
@@ -129,11 +158,20 @@ def test_model_frequency_follows_the_tank(tmp_path):
 
 
 def test_model_start_up_time(tmp_path):
-    # from 1e-4 V to 90% of 0.9 V at tau = 0.5 ns, t90 = tau/2 ln((Af^2/A0^2 - 1)/(1/0.81 - 1)),
+    # from 1e-4 V to 90% of 0.9 V at tau = 0.5 ns with the rate rising as 1 - exp(-t/ton), ton = 1 ns,
+    # t90 - ton (1 - exp(-t90/ton)) = tau/2 ln((Af^2/A0^2 - 1)/(1/0.81 - 1)),
     # read up to one half period late because the amplitude is updated once a half period
     results = run_model(tmp_path, params_text(), [(4, 3, 0.6)])
-    t90 = 0.25e-9 * math.log((0.9 ** 2 / 1e-8 - 1) / (1 / 0.81 - 1))
-    assert t90 <= results["t90"] < t90 + 0.5 / expected(4, 0.6)
+    settled = 0.25e-9 * math.log((0.9 ** 2 / 1e-8 - 1) / (1 / 0.81 - 1))
+    t90 = settled
+    for _ in range(100):
+        t90 = settled + 1e-9 * (1 - math.exp(-t90 / 1e-9))
+    assert t90 <= results[("t90", 4, 3, 0.6)] < t90 + 0.5 / expected(4, 0.6)
+
+
+def test_model_fails_without_turn_on(tmp_path):
+    with pytest.raises(model.FitError):
+        run_model(tmp_path, params_text(drop="turn_on_tau"), [(4, 3, 0.6)])
 
 
 def test_model_fails_on_missing_parameter(tmp_path):
