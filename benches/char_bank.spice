@@ -1,9 +1,10 @@
 bank characterisation: on and off capacitance, q and switch resistance per bit
 
-xdut tp tn b0 b1 b2 vdd 0 bank
+xdut tp tn ct b0 b1 b2 vdd 0 bank
 vdd vdd 0 dc {vdd}
 vp tp 0 dc 0.6 ac 0.5
 vn tn 0 dc 0.6 ac 0.5 180
+vct ct 0 dc 0.6
 vb0 s0 0 dc 0
 vb1 s1 0 dc 0
 vb2 s2 0 dc 0

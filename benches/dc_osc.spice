@@ -10,7 +10,7 @@ ikick xdut.tn xdut.tp dc 0 ac 0 pulse(0 200u 1.3n 50p 50p 0.2n 1)
 * passive tank at the same common mode, for rp
 xcoil2 qp qn qct coil
 xvar2 qp qn vtune qct 0 varactor
-xbank2 qp qn b0 b1 b2 vdd 0 bank
+xbank2 qp qn qct b0 b1 b2 vdd 0 bank
 xbuf2 qp qn q2p q2n xdut.nbias en vdd 0 buffer
 xload2 q2p q2n aux 0 div_load
 cq1 qp 0 80f

@@ -3,7 +3,7 @@ bazlc model fit: bank per code under the swing, and the coil
 
 vdd vsup 0 {vdd}
 rdd vsup vdd 0.1
-xbank tp tn b0 b1 b2 vdd 0 bank
+xbank tp tn ct b0 b1 b2 vdd 0 bank
 vp tp ct dc 0 sin(0 0.1 4.8e9)
 vn ct tn dc 0 sin(0 0.1 4.8e9)
 vct ct 0 dc {cm}

@@ -15,7 +15,7 @@ ivbn 0 xdut.vbn dc 0 ac 0
 * qct takes the quiescent common mode, which lies below the running average. 75 mV more moves rp by 0.2 % at tt.
 xcoil2 qp qn qct coil
 xvar2 qp qn qtune qct 0 varactor
-xbank2 qp qn b0 b1 b2 aux 0 bank
+xbank2 qp qn qct b0 b1 b2 aux 0 bank
 xbuf2 qp qn q2p q2n qnbias aux aux 0 buffer
 xload2 q2p q2n aux 0 div_load
 cq1 qp 0 80f

@@ -1,11 +1,9 @@
-.subckt bank tp tn b0 b1 b2 vdd vss
+.subckt bank tp tn ct b0 b1 b2 vdd vss
 
-* off-plate bias
-* An off bit's plates carry about 0.74 of the tank swing. Held at vdd they peaked near 1.6 V against the
-* switch's grounded gate and bulk at ff, so they sit at 0.6 vdd instead, near the tank's common mode.
-xrpt vdd vpb vss rhigh w=0.5u l=16u b=0    ; about 48 kohm, with xrpb 10 uA from vdd
-xrpb vpb vss vss rhigh w=0.5u l=24u b=0    ; about 72 kohm, sets 0.6 vdd for every corner of the resistor
-xcpb vpb vss cap_cmim w=26u l=26u          ; 1 pF, holds vpb while a bit's plates recharge
+* off plates at the centre tap
+* An off bit's plates carry about 0.74 of the tank swing, so they are held at ct, the tank's common mode,
+* to keep the switch within 1.5 V of its grounded gate and bulk. ct also supplies their charge when a bit
+* switches off, which a divider could not do without a large drop.
 
 * lsb drive
 xn0a n0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; static pin, minimum size
@@ -13,7 +11,7 @@ xp0a n0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; twice the nmos for a centred tr
 xn0b g0 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; lsb gate is light
 xp0b g0 n0 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as xp0a
 xn0c pb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; plates to vss with the bit on
-xp0c pb0 b0 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; plates to vpb with the bit off, wide because vpb leaves it little overdrive at ss
+xn0d pb0 n0 ct vss sg13_lv_nmos w=2u l=0.13u   ; plates to ct with the bit off, an nmos because ct leaves a pmos little overdrive at ss
 
 * lsb, 61 ff on
 xc0p tp l0 cap_cmim w=8.97u l=8.97u   ; 122 ff, two in series give 61 ff on
@@ -30,7 +28,7 @@ xp1a n1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
 xn1b g1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as the lsb drive
 xp1b g1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
 xn1c pb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xn0c
-xp1c pb1 b1 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; as xp0c
+xn1d pb1 n1 ct vss sg13_lv_nmos w=2u l=0.13u   ; as xn0d
 
 * bit 1, 122 ff on
 xc1pa tp l1 cap_cmim w=8.97u l=8.97u   ; unit plates repeated for ratio matching
@@ -49,7 +47,7 @@ xp2a n2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u   ; as the lsb drive
 xn2b g2 n2 vss vss sg13_lv_nmos w=1u l=0.13u   ; doubled to drive the msb gate
 xp2b g2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u   ; doubled to drive the msb gate
 xn2c pb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xn0c
-xp2c pb2 b2 vpb vpb sg13_lv_pmos w=4u l=0.13u   ; as xp0c
+xn2d pb2 n2 ct vss sg13_lv_nmos w=2u l=0.13u   ; as xn0d
 
 * msb, 244 ff on
 xc2pa tp l2 cap_cmim w=8.97u l=8.97u   ; unit plate

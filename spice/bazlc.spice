@@ -3,7 +3,7 @@ xcore tp tn tail vbn t0 t1 vdd vss core
 xtail tail nbias vbn iref en vdd vss tail
 xcoil tp tn ct coil
 xvar tp tn vtune ct vss varactor
-xbank tp tn b0 b1 b2 vdd vss bank
+xbank tp tn ct b0 b1 b2 vdd vss bank
 xbuf tp tn outp outn nbias en vdd vss buffer
 
 * estimated loads of the rails between cells, at about 0.1 fF/um of 2 um upper metal

@@ -27,7 +27,7 @@ The core is complementary: a PMOS cross-coupled pair to vdd and an NMOS pair cro
 | core | spice/core.spice | tp tn tail vbn t0 t1 vdd vss |
 | tail | spice/tail.spice | tail nbias vbn iref en vdd vss |
 | varactor | spice/varactor.spice | tp tn vtune ct vss |
-| bank | spice/bank.spice | tp tn b0 b1 b2 vdd vss |
+| bank | spice/bank.spice | tp tn ct b0 b1 b2 vdd vss |
 | buffer | spice/buffer.spice | tp tn outp outn nbias en vdd vss |
 | coil | spice/coil.lib | tp tn ct |
 | bazlc (top level, with estimated wire loads) | spice/bazlc.spice | vdd vss iref en b0 b1 b2 t0 t1 vtune outp outn |
