@@ -717,6 +717,14 @@ def write(run, curves, envelopes, out, names):
         "the rejection of the complementary core against the NMOS-only reference (fm bench, transistors, "
         f"extracted core). From the {run.name()}.")
     add("")
+    add("The rejection moves with vtune, because the varactor's common-mode path cancels part of the core's "
+        "own and its sensitivity changes along the C-V curve. These figures are from fm runs outside CI at "
+        "commit 9cfa821 with trim code 3 and the reference core at mid-band (doc/readings.rst), not from the "
+        "run above.")
+    add("")
+    add(table(["Corner", "vtune 0.2 V", "vtune vdd - 0.2 V"],
+              [["ss", "33.8 dB", "20.2 dB"], ["ff", "14.5 dB", "12.9 dB"]]))
+    add("")
 
     add("## Start-up")
     add("")
@@ -771,7 +779,7 @@ def write(run, curves, envelopes, out, names):
              f"start-up ({fmt(run.startup['t90_ns'])} ns at ss on transistors) and the well's relaxation"],
             ["after a band change, before ready", run.counts["CHANGE_CYCLES"],
              f"{fmt(run.counts['CHANGE_CYCLES'] * period)} ns",
-             "a band bit switched off, within 0.4 MHz from 25 ns at ss and about 75 ns at tt (doc/readings.rst)"],
+             "a band bit switched off, within 0.6 MHz from 25 ns at tt, ss and ff (doc/readings.rst)"],
             ["after a trim change, before ready", run.counts["TRIM_CYCLES"],
              f"{fmt(run.counts['TRIM_CYCLES'] * period)} ns",
              "a trim step moves the well; code 3 to 0 is 0.9 MHz short at 250 ns at ss (doc/readings.rst)"],
@@ -780,12 +788,12 @@ def write(run, curves, envelopes, out, names):
         add("The control logic (rtl/bazlc_ctrl.sv) is not built, so no settle counts can be given. What is "
             "known: the tail's bias filter needs about 50 us after power-up before en is raised, start-up "
             f"takes {fmt(run.startup['t90_ns'])} ns at ss on transistors, the frequency is settled 250 ns "
-            "after enable, and a band bit switched off needs about 75 ns (doc/readings.rst).")
+            "after enable, and a band bit switched off settles within 25 ns (doc/readings.rst).")
     add("")
-    add("The model's start-up is faster than the transistors' (t90 in the table of further figures against "
-        f"{fmt(run.startup['t90_ns'])} ns at ss), because it starts growing at the enable edge and leaves out the "
-        "tail switch and the charging of its node (doc/model.rst). The control logic's counts come from the "
-        "transistor runs.")
+    add("The model's start-up grows at a rate that rises after enable with a time constant fitted from a block "
+        "run of core, tail and buffer, never from the startup bench (doc/model.rst). Its t90 at each corner is in "
+        f"the table of further figures, against {fmt(run.startup['t90_ns'])} ns at ss on transistors. The control "
+        "logic's counts come from the transistor runs.")
     add("")
     add("Start-up to 90% of the final amplitude takes "
         f"{fmt(run.startup['t90_ns'])} ns at ss on transistors (startup bench, from en low with seeded tank "

@@ -166,7 +166,11 @@ Icarus's ``$sscanf`` takes an underscore inside a decimal field as a digit separ
 Off bank plates at vdd
 ----------------------
 
-The osc bench's terminal voltages (doc/voltages.rst) showed the bank's switches above the model cards' 1.5 V at every corner: at code 0 the LSB switch reached 1.573 V from drain to bulk at tt and 1.625 V from drain to gate at ff (extracted core, bank schematic). An off bit's plates were held at vdd through 25 kohm and carry about 0.74 of the tank swing, while the switch's gate and bulk sit at vss. The plates of an off bit now sit at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that runs from that rail. After the change the largest terminal voltage is 1.447 V at tt, on the core's NMOS gates, and the bank's own devices stay below 1.17 V. The off state's junctions see less reverse bias, which costs 24 MHz at the top of the band at ss (f_high 5.279 GHz against 5.303 GHz, ``tune``) and moves f_low at ff by less than 1 MHz.
+The osc bench's terminal voltages (doc/voltages.rst) showed the bank's switches above the model cards' 1.5 V at every corner: at code 0 the LSB switch reached 1.573 V from drain to bulk at tt and 1.625 V from drain to gate at ff (extracted core, bank schematic). An off bit's plates were held at vdd through 25 kohm and carry about 0.74 of the tank swing, while the switch's gate and bulk sit at vss.
+
+The first fix held the off plates at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that ran from that rail. It brought the largest terminal voltage down to 1.447 V at tt, but a bit switched off must charge its plates from the divider, and the rail drooped and recovered with a time constant near 53 ns. settle_change at tt with band bit 0 switched off was 1.8 MHz short 25 ns after the change and still 0.4 MHz short at 100 ns, past the logic's band count.
+
+The off plates are now held at ct, the tank's common mode, through an NMOS per bit driven from the bit's inverted select, and ct supplies the charge from the coil. An NMOS is used because a PMOS from ct has little overdrive at ss. With the plates at ct the largest terminal voltage is 1.448 V at tt, 1.431 V at ss and 1.417 V at ff, on the core's NMOS gates, and the bank's own devices see at most 1.272 V, at ff with its 1.26 V supply. The off state's junctions see less reverse bias, which costs 26 MHz at the top of the band at ss (f_high 5.277 GHz against 5.303 GHz, ``tune``) and leaves f_low at ff at 4.471 GHz.
 
 Model start-up from the tail alone
 ----------------------------------

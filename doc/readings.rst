@@ -70,7 +70,7 @@ Within a run, a change of band code moves the frequency as well:
      - -1.5 MHz
      - -0.3 MHz
 
-A bit switched on settles within a few nanoseconds, because its switch pulls the plates down hard. A bit switched off settles with its plates' 25 kohm bias and their capacitance, a time constant near 18 ns, so the frequency needs about 75 ns to come within 0.3 MHz. The tune bench walks the codes in chains that switch bits on (0, 1, 3, 7, then 2, 6, then 4, 5), allows 75 ns after each of the two steps that switch a bit off and 220 ns after the vtune step, and reads each code over the last 10 ns before the next change. The control logic's settle count must cover the slower of these after a band change.
+A bit switched on settles within a few nanoseconds, because its switch pulls the plates down hard. In the bank of these runs a bit switched off settled with its plates' 25 kohm bias to vdd and their capacitance, a time constant near 18 ns, so the frequency needed about 75 ns to come within 0.3 MHz. The off plates are now held at the centre tap through an NMOS, and a bit switched off settles within 0.5 MHz in 25 ns at tt ("Settling for the control logic" below). The tune bench walks the codes in chains that switch bits on (0, 1, 3, 7, then 2, 6, then 4, 5), allows 75 ns after each of the two steps that switch a bit off and 220 ns after the vtune step, and reads each code over the last 10 ns before the next change. The control logic's settle count must cover the slower of these after a band change.
 
 A run of code 7 at vtune = 0.2 V alone (tt, extracted core, ``signoff sim`` of a deck kept in build/) read 4.3860 GHz both at 340 ns and at 1 us after enable, against 4.3865 GHz from the tune bench of the same circuit, so the bench's reading lies within 0.5 MHz of a settled one.
 
@@ -127,6 +127,34 @@ With the varicaps replaced by an equal MIM, the first stage found the core's sid
      - 16.4 to 16.8 dB (sigma 0.15 dB)
 
 Mismatch hardly moves the rejection, because both paths are set by the same devices. vtune moves it by 6 dB, because the varactor's sensitivity to the common mode changes along its C-V curve while the core's own path does not. The specification's row is taken at mid-band (vtune = vdd/2), and every run here stays above its 10 dB. The mismatch runs used a configuration kept in build/ that adds a row on fm.rejection_db with ``samples = 8`` at ff (``signoff sim CONFIG fm --corner ff``).
+
+With trim code 3 held and the bank's off plates at the centre tap (commit 9cfa821, extracted core, tail and varactor, bank and buffer as schematics), fm was run at both ends of vtune at ss and ff (``signoff sim signoff/bazlc.toml fm --corner C --at vtune=V``). The reference core stays at mid-band in every run, so its sideband is the same at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and vtune
+     - Core sideband
+     - Reference sideband
+     - Rejection
+   * - ss, 0.2 V
+     - -50.3 dBc
+     - -16.5 dBc
+     - 33.8 dB
+   * - ss, 0.94 V (vdd - 0.2 V)
+     - -36.7 dBc
+     - -16.5 dBc
+     - 20.2 dB
+   * - ff, 0.2 V
+     - -29.5 dBc
+     - -15.0 dBc
+     - 14.5 dB
+   * - ff, 1.06 V (vdd - 0.2 V)
+     - -27.9 dBc
+     - -15.0 dBc
+     - 12.9 dB
+
+The rejection falls towards the top of vtune at both corners and is lowest at ff, 2.9 dB above the 10 dB row, where the varactor's common-mode path cancels least of the core's own.
 
 Phase-noise sensitivities
 -------------------------
@@ -217,28 +245,52 @@ The settle bench at ss (``signoff sim signoff/bazlc.toml settle --corner ss``, c
      - 0.4 MHz
      - 0.3 MHz
 
-The settle_change bench at ss (``signoff sim signoff/bazlc.toml settle_change --corner ss``, with ``--at change=1`` for the trim) starts at code 5 and trim 3, and 300 ns after enable either switches band bit 0 off (code 4) or takes the trim to code 0. It reads the frequency over 20 cycles from each time after the change, against the reading 700 ns after it.
+The settle_change bench (``signoff sim signoff/bazlc.toml settle_change --corner C``, with ``--at change=1`` for the trim) starts at code 5 and trim 3, and 300 ns after enable either switches band bit 0 off (code 4) or takes the trim to code 0. It reads the frequency over 20 cycles from each time after the change, against the reading 700 ns after it; a negative figure reads above it. The ss trim run was made with the bank whose off plates sat at vdd, and every other run with the off plates at the centre tap (commit 9cfa821). All are on the extracted core, tail and varactor with bank and buffer as schematics.
 
 .. list-table::
    :header-rows: 1
 
-   * - After the change
+   * - Change, corner
      - 25 ns
      - 50 ns
      - 100 ns
      - 150 ns
      - 250 ns
-   * - band bit 0 off, short by
+   * - band bit 0 off, tt
+     - 0.5 MHz
+     - 0.4 MHz
+     - 0.3 MHz
      - 0.2 MHz
+     - 0.3 MHz
+   * - band bit 0 off, ss
+     - 0.3 MHz
+     - 0.3 MHz
      - 0.3 MHz
      - 0.3 MHz
      - 0.4 MHz
-     - 0.3 MHz
-   * - trim 3 to 0, short by
+   * - band bit 0 off, ff
+     - -0.1 MHz
+     - -0.5 MHz
+     - -0.5 MHz
+     - -0.6 MHz
+     - -0.6 MHz
+   * - trim 3 to 0, tt
+     - 2.7 MHz
+     - 1.7 MHz
+     - 1.0 MHz
+     - 0.8 MHz
+     - 0.8 MHz
+   * - trim 3 to 0, ss
      - 3.3 MHz
      - 2.1 MHz
      - 1.1 MHz
      - 0.9 MHz
      - 0.9 MHz
+   * - trim 3 to 0, ff
+     - 1.7 MHz
+     - 0.9 MHz
+     - 0.5 MHz
+     - 0.5 MHz
+     - 0.5 MHz
 
-A band bit settles within the reading's own scatter at ss. A trim step moves the tank's common mode and the well with it, and leaves a slow remainder near 1 MHz that the 700 ns reading has not finished either. The logic therefore waits 250 ns after enable and after a trim change, and 100 ns after a band change, which also covers the 75 ns that a bit switched off takes at tt. The real-number model steps the bank and the trim without delay, so the logic testbench checks these counts cycle by cycle and cannot judge whether they are long enough.
+A band bit settles within the reading's own scatter of about 0.6 MHz from 25 ns at every corner, because the centre tap charges an off bit's plates through the coil. A trim step moves the tank's common mode and the well with it, and leaves a slow remainder of 0.5 to 0.9 MHz that the 700 ns reading has not finished either. The logic therefore waits 250 ns after enable and after a trim change and 100 ns after a band change, and no run asks for a longer count. The real-number model steps the bank and the trim without delay, so the logic testbench checks these counts cycle by cycle and cannot judge whether they are long enough.

@@ -8,7 +8,7 @@ The osc bench reads these voltages. It keeps every node from 20 to 35 ns of each
 Results
 -------
 
-The figures come from ``signoff sim signoff/bazlc.toml osc --corner C`` with core, tail and varactor extracted and bank and buffer as schematics, before and after the off plates of the bank were biased at 0.6 vdd (doc/failures.rst, "Off bank plates at vdd").
+The figures come from ``signoff sim signoff/bazlc.toml osc --corner C`` with core, tail and varactor extracted and bank and buffer as schematics, before and after the off plates of the bank were moved from vdd to the tank's centre tap (doc/failures.rst, "Off bank plates at vdd"). The "after" runs are at commit 9cfa821.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The figures come from ``signoff sim signoff/bazlc.toml osc --corner C`` with cor
    * - tt
      - 1.573 V
      - bank LSB switch, drain to bulk, code 0
-     - 1.447 V
+     - 1.448 V
      - core NMOS, coupled gate to bulk, code 0
    * - ss
      - 1.508 V
      - bank LSB switch, drain to bulk, code 0
-     - 1.430 V
+     - 1.431 V
      - core NMOS, coupled gate to bulk, code 0
    * - ff
      - 1.625 V
@@ -34,7 +34,38 @@ The figures come from ``signoff sim signoff/bazlc.toml osc --corner C`` with cor
      - 1.417 V
      - core NMOS, coupled gate to bulk, code 0
 
-The core's NMOS gates sit at vbn (about 1.0 V) and carry about 0.87 of the tank swing, so their gate-bulk peak follows the amplitude, which is largest at code 0. At ss the other cells peak lower: the buffer's gates 1.319 V above vss, the tail's enable switch 1.146 V and the bank's drive inverters 1.166 V (the same ss run, read cell by cell).
+The core's NMOS gates sit at vbn (about 1.0 V) and carry about 0.87 of the tank swing, so their gate-bulk peak follows the amplitude, which is largest at code 0. The largest terminal voltage of each cell in the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+     - Device and terminals
+   * - core
+     - 1.448 V
+     - 1.431 V
+     - 1.417 V
+     - coupled NMOS, gate to bulk
+   * - buffer
+     - 1.371 V
+     - 1.320 V
+     - 1.407 V
+     - CML pair, gate to bulk
+   * - tail
+     - 1.208 V
+     - 1.146 V
+     - 1.272 V
+     - enable switch, gate to bulk
+   * - bank
+     - 1.218 V
+     - 1.166 V
+     - 1.272 V
+     - drive inverters, drain to source
+
+The buffer's gates stay below 1.5 V at ff, so its gate divider was left as it was. The bank's devices now see little more than the supply.
 
 Gate peaks above 1.32 V
 -----------------------
@@ -50,7 +81,7 @@ After the change one device group exceeds 1.32 V from gate to source or drain at
      - Corner and code
    * - core NMOS pair (both devices)
      - gate to source (the tail node)
-     - 1.335 V
+     - 1.336 V
      - ss, code 0
 
 At ss the tail node falls to about 0.1 V while the core oscillates (the tail mirror runs at the edge of triode, doc/failures.rst), which adds to the gate swing. The peak lasts a small part of each cycle and stays inside the 1.5 V of the model cards. Before the change the bank's switches and plate pull-downs of all three bits exceeded 1.32 V from gate to drain and source at every corner, up to 1.625 V at ff.
