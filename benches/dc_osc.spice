@@ -61,6 +61,9 @@ alter @ikick[acmag] = 0
 alter @ven[pwl] = [ 0 0 1n 0 1.1n $high ]
 alter @vt0[pwl] = [ 0 0 50n 0 50.1n $high 75n $high 75.1n 0 100n 0 100.1n $high 1 $high ]
 alter @vt1[pwl] = [ 0 0 75n 0 75.1n $high 1 $high ]
+* With the bank's off plates tied to ct, one mismatch sample's en-low operating point failed every
+* stepping and fell back to a transient one. 1 gohm from every node (1 na at 1 v) lets it converge.
+option rshunt=1e9
 save v(xdut.ct) v(xdut.tail) v(xdut.tp) v(xdut.tn)
 tran 10p 125n 0 10p
 let vdiff = v(xdut.tp) - v(xdut.tn)

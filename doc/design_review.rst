@@ -97,5 +97,82 @@ The first stage's circuit, benches and CI results were reviewed in the same way,
    * - S7
      - The tail mirror's drain averages about 0.11 V against a saturation voltage of 0.14 V at ss while the core oscillates, so the mirror's edge sets the amplitude.
      - moderate
-     - None. Three attempts are recorded in ``failures.rst``, and balance (S4) turned out to be out of reach, so it does not raise the trough.
+     - None. Nine attempts are recorded in ``failures.rst``, among them tail ratios of 1:24 and 1:22 that run the core at the edge of current limiting. Each loses a row that the design meets, so the margin is out of reach with this core and mirror, and balance (S4) does not raise the trough either.
      - ``osc`` prints ``tail_margin_v`` at every corner, and signoff/pending lists it with its figures.
+
+The signed-off third stage and the plan of the band-select stage were reviewed in the same way. The findings, and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On a fresh clone with an empty HOME, ``make typ`` built only the models, and signoff stopped because the extracted core it simulates was missing. .ci/run built the layout first and hid it.
+     - serious
+     - ``make typ``, ``pn``, ``model-check``, ``trim``, ``signoff`` and ``datasheet`` depend on the models and the extracted netlists.
+     - .ci/run runs ``make typ`` on its fresh clone before it builds anything else.
+   * - T2
+     - The coupled NMOS gates reach 1.40 V above vss at tt and no bench read any device voltage.
+     - serious, with U2
+     - See U2.
+     - See U2.
+   * - T3
+     - FM rejection across vtune had been read at tt only, with the trim code held at the time, and ff at mid-band had 16.6 dB.
+     - moderate
+     - None to the circuit.
+     - ``fm`` at both ends of vtune at ss and ff with trim code 3 (``readings.rst``): 33.8 and 20.2 dB at ss, 14.5 and 12.9 dB at ff, lowest at the top of vtune. The datasheet states them.
+   * - T4
+     - A band bit switched off needed about 75 ns at tt against a 100 ns count, and tt and ff were never run with settle_change.
+     - moderate
+     - The off plates are now held at the centre tap (U2), which also charges them when a bit turns off.
+     - ``settle_change`` at tt and ff, band bit 0 off and trim 3 to 0 (``readings.rst``). Every band change settles within the reading's scatter from 25 ns, so the counts were kept.
+   * - T5
+     - The model's t90 was 4.92 ns against 7.95 ns on transistors at ss, because it grew from the enable edge.
+     - moderate
+     - The model's growth rate rises after enable with a time constant fitted from a block run of core, tail and buffer, never from the startup bench.
+     - ``model.rst``: model t90 against the startup bench at every corner, 3 to 6% fast.
+   * - T6
+     - Pushing reads -262 to -272 MHz/V at code 4, close to Kvco, so the supply must be quiet (6 nV/rtHz at 1 MHz).
+     - moderate, open
+     - None in this stage. It is left to later work.
+     - ``push`` at every corner, and the datasheet's supply-noise figure.
+   * - T7
+     - The phase-noise stretch row was missed at -113.0 dBc/Hz at tt with no attempt recorded.
+     - moderate
+     - Three attempts on the largest terms: the PMOS pair at l = 0.22 um, then a 0.2 kohm well filter, then a 128 um PMOS pair. The best meets the row at -114.8 dBc/Hz but loses the tail-tone stretch row at tt, which the design meets, so none was kept.
+     - ``pn`` at tt for each attempt, with its terms (``failures.rst``). The row stays in signoff/pending at -113.2 dBc/Hz.
+   * - T8
+     - Bank and buffer have no layout, so every row is judged on their schematics and the rails between cells stay estimated.
+     - serious
+     - The next stage draws both. Not built yet.
+     - Not built yet. signoff names every transistor row "on the schematic".
+   * - U1
+     - A 2 us co-simulation cannot resolve the sub-bands.
+     - serious
+     - Belongs to the band-select stage. Not built yet.
+     - Not built yet.
+   * - U2
+     - At code 0 an off bit's plates sat at vdd through 25 kohm and carried about 0.74 of the tank swing against the switch's grounded gate. The MSB switch saw 1.61 V from drain to gate at ff.
+     - serious
+     - The off plates are held at the tank's centre tap through an NMOS per side. A divider at 0.6 vdd was tried first and settled too slowly (``failures.rst``). The buffer's gates peak at 1.41 V at ff, so its divider was kept.
+     - ``osc`` prints ``vterm_max_v`` over every sg13_lv device at codes 0, 4 and 7, held to 1.5 V at tt, ss and ff by the row device_voltage: 1.448, 1.431 and 1.417 V, on the core's coupled NMOS. ``voltages.rst`` lists the gate peaks above 1.32 V.
+   * - U3
+     - en low or reset inside a calibration window hangs or corrupts the search.
+     - serious
+     - Belongs to the band-select stage. Not built yet.
+     - Not built yet.
+   * - U4
+     - band_req overwrites the calibrated code.
+     - serious
+     - Belongs to the band-select stage. Not built yet.
+     - Not built yet.
+   * - U5
+     - A cal_req before ready is dropped without an answer.
+     - moderate
+     - Belongs to the band-select stage. Not built yet.
+     - Not built yet.

@@ -67,10 +67,58 @@ The replica holds the core's tail node at 0.22 to 0.3 V at the operating point, 
    * - as kept, PMOS pair 128 um without the core's fixed MIM
      - -47 mV
      - not run
+   * - as kept, tail 1:24, the outer 9 fingers of each half as dummies
+     - +3 mV
+     - 12.7 dB (19.4 dB at tt)
+   * - as kept, tail 1:22, the outer 12 fingers of each half as dummies
+     - +24 mV
+     - -5.8 dB (18.7 dB at tt)
 
 A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows why. At each trough the conducting NMOS has its gate 0.36 V above vbn and its drain at the trough of the tank (0.20 V), so it is deep in triode and ties the tail node to that trough. The tail node averages 0.13 V with little 2f ripple. The switch drops 18 mV, so the mirror's drain averages 0.11 V against a saturation voltage of 0.14 V, and the mirror still delivers 2.57 mA. The swing grows until its troughs reach the level where the mirror starts to lose current, so in this voltage-limited core the mirror's edge of saturation is what limits the amplitude, and the replica and the coupling ratio cannot move it. Raising the replica bought 8 mV of margin and cost 2.7 dB of FM rejection.
 
 The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair hardly raises the tank common mode, because the pair runs near weak inversion. What is left is a mirror with a lower saturation voltage, or accepting the mirror's edge as the amplitude limit and stating it in the datasheet.
+
+The last two rows put the core at the edge of the current-limited regime, where the margin can be positive by construction: the troughs stop short of the mirror's edge because the tail current, not the mirror, sets the swing. Both kept the drawn array's size and centroid by turning the outer fingers into dummies with their gates at vss, and both were run on the extracted core and tail (``signoff sim signoff/bazlc.toml``: osc and fm at every corner, osc at the two crossings, startup and tune at ss, typ and pn at tt, with DRC and LVS of the redrawn tail).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 1:24
+     - 1:22
+   * - tail_margin_v
+     - tt, ss, ff
+     - +47, +3, +53 mV
+     - +71, +24, +79 mV
+   * - tail_margin_v
+     - ff at 1.14 V, ss with fast passives
+     - -14, -8 mV
+     - +9, +13 mV
+   * - vdiff_min_v
+     - tt, ss, ff
+     - 0.704, 0.623, 0.731 V
+     - 0.654, 0.569, 0.684 V
+   * - rejection_db
+     - tt, ss, ff
+     - 19.4, 12.7, 16.0 dB
+     - 18.7, -5.8, 16.0 dB
+   * - t90_ns
+     - ss
+     - 8.2 ns
+     - 8.4 ns
+   * - l_1mhz_dbc
+     - tt
+     - -113.3 dBc/Hz
+     - -113.3 dBc/Hz
+   * - idd_ma
+     - tt
+     - 4.07 mA
+     - 3.90 mA
+
+At 1:24 the margin is positive at the three corners, only 3 mV at ss, and still negative at the crossings. The phase-noise estimate gains 0.3 dB, because the noise factor falls from 4.6 to 4.2 and the tail term to -122.2 dBc/Hz while the Leeson term loses 0.6 dB with the swing. The tail-tone rejection at tt falls to 19.4 dB, below the stretch row of 20 dB that the design meets at 20.1 dB. At 1:22 the margin is positive at the crossings too, but the rejection at ss falls below the 10 dB row: the core's own sideband rises from -38.5 to -35.3 dBc while the reference's, on the same smaller tail, falls from -25.8 to -41.1 dBc. Neither was kept, and the mirror stays at 1:30.
+
+The margin is therefore out of reach with this core and mirror. In the voltage-limited regime the mirror's edge is what stops the swing, so the margin sits just below zero at every corner whatever the replica or coupling, and the only way above it is less tail current. The window in which that works is narrower than the corners and crossings need: the ratio that clears ss (1:24) already loses the tail-tone stretch row at tt and leaves the crossings negative, and the ratio that clears the crossings (1:22) loses the binding rejection row at ss. A mirror with a lower saturation voltage would widen it, but the mirror already runs near weak inversion, where its saturation voltage stays near 0.14 V. The mirror's edge is the amplitude limit of this design.
 
 Balance out of reach of the trim
 --------------------------------
@@ -114,7 +162,7 @@ The fm bench first ran the complementary oscillator and the reference in one tra
 Operating points that fell back to a transient
 ----------------------------------------------
 
-In the first full sign-off run, signoff noted that the operating point of osc, tune and startup at ss and ff, and of two dc mismatch samples, converged only through ngspice's transient fallback. With en low the core's tail node has no DC path, and the push bench at ss then failed its frequency measure. The harness and the dc bench now set ``.option rshunt=1e10``, which puts 10 Gohm from every node to ground (0.1 nA at 1 V) and gives the floating node a DC path. No later run shows the fallback.
+In the first full sign-off run, signoff noted that the operating point of osc, tune and startup at ss and ff, and of two dc mismatch samples, converged only through ngspice's transient fallback. With en low the core's tail node has no DC path, and the push bench at ss then failed its frequency measure. The harness and the dc bench now set ``.option rshunt=1e10``, which puts 10 Gohm from every node to ground (0.1 nA at 1 V) and gives the floating node a DC path. With the bank's off plates tied to the centre tap, the en-low operating point of mismatch sample 5 of the dc bench at tt failed every stepping again and fell back to a transient one, so the mismatch row was not measured (sign-off run on the tree of commit 438530a). The dc bench now sets rshunt to 1 Gohm (1 nA at 1 V) before its transient, which let all 20 samples at tt converge without the fallback (their operating points run alone, outside CI).
 
 Bench faults found on the way
 -----------------------------
@@ -146,7 +194,59 @@ Magic writes every finger of a drawn transistor as a device of its own, with ng 
 Phase-noise stretch row after the device terms
 ----------------------------------------------
 
-The first stage's estimate met the stretch row of -114 dBc/Hz at tt with -114.5 dBc/Hz. The estimate now adds the FM terms of the core's own transistors and reads every sensitivity from a settled oscillator, and the core is the extracted one with the bank's fixed MIM. At tt (CI at commit 7375463) it gives -113.0 dBc/Hz: the Leeson term -117.1 dBc/Hz (Q = 8.9, F = 4.6), the well -119.3, the tail -120.1 and the PMOS pair -120.7 dBc/Hz. The PMOS pair's term is new (its devices turn a DC current into frequency at -10.6 MHz/mA each). The row gates nothing and no attempt has been made on it yet. The largest terms point at the tank's loaded Q and at the well filter's resistance, both of which trade against the band and the loop's third pole.
+The first stage's estimate met the stretch row of -114 dBc/Hz at tt with -114.5 dBc/Hz. The estimate now adds the FM terms of the core's own transistors and reads every sensitivity from a settled oscillator, and the core is the extracted one with the bank's fixed MIM. At tt (CI at commit 7375463) it gives -113.0 dBc/Hz: the Leeson term -117.1 dBc/Hz (Q = 8.9, F = 4.6), the well -119.3, the tail -120.1 and the PMOS pair -120.7 dBc/Hz. The PMOS pair's term is new (its devices turn a DC current into frequency at -10.6 MHz/mA each). The largest terms point at the tank's loaded Q, at the well filter's resistance and at the PMOS pair and tail, and the attempts on them are in the next note.
+
+Attempts on the phase-noise stretch row
+---------------------------------------
+
+Three attempts were made on the largest terms, each on top of the one before, and each was judged by ``pn`` at tt on the extracted core, tail and varactor, with the core and varactor redrawn to match and DRC and LVS run on them (``signoff run signoff/core.toml --only drc,lvs,pex``). At commit 9cfa821 the estimate read -113.2 dBc/Hz. A .noise split at f0 (outside CI) put 46% of the tank's noise current in the PMOS pair, 21% in the NMOS pair, 7% in the trim pairs and the rest in the coil, varactor and bank. The tail's noise at 1 MHz comes almost entirely from the mirror diode, scaled by the 1:30 ratio, so a filter in the gate line would need nanofarads and was not tried.
+
+.. list-table:: pn at tt, dBc/Hz at 1 MHz (extracted core, tail and varactor)
+   :header-rows: 1
+
+   * - Run
+     - Total
+     - Leeson (Q, F, V0)
+     - Well
+     - Tail
+     - PMOS pair
+     - Trim, NMOS, vbn
+   * - as built (9cfa821)
+     - -113.2
+     - -117.1 (8.88, 4.61, 0.862 V)
+     - -119.4
+     - -120.7
+     - -121.2
+     - -133.7, -144.9, -150.2
+   * - 1: PMOS pair at l = 0.22 um
+     - -114.6
+     - -117.1 (8.88, 4.26, 0.818 V)
+     - -118.9
+     - -128.5
+     - -131.2
+     - -139.4, -140.6, -152.9
+   * - 2: as 1, well resistor 0.2 kohm
+     - -114.8
+     - -117.1 (8.88, 4.26, 0.818 V)
+     - -119.8
+     - -128.4
+     - -131.3
+     - -139.6, -140.8, -152.1
+   * - 3: as 2, PMOS pair 128 um
+     - -115.2
+     - -117.1 (8.87, 4.46, 0.844 V)
+     - -120.2
+     - -130.1
+     - -157.3
+     - -148.7, -134.0, -159.8
+
+In the first attempt the PMOS pair was lengthened from 0.13 to 0.22 um. Its 1/f density at 1 MHz fell by 4.6 dB, its own sensitivity from -10.0 to -5.3 MHz/mA per device and the tail's from 9.1 to 3.7 MHz/mA, and its share of the noise factor fell (F from 4.61 to 4.26). The longer pair adds about 35 fF across the tank. With the core's fixed MIM removed the band rose by 1.8% and the well term lost 1 dB to the higher Kvco (-114.2 dBc/Hz in all), so the fixed MIM was cut to two 3.6 um squares instead, which leaves f0 at 4.696 GHz. The tank's common mode fell from 0.593 to 0.553 V and the swing from 0.862 to 0.818 V, which took back the Leeson gain.
+
+In the second the well resistor was cut from 0.5 to 0.2 kohm and the four well plates raised from 56 to 63 um (5.95 pF each), which keeps the 30 ns time constant and the 5.3 MHz pole with the loop filter's 1 kohm. The well's noise density at 1 MHz fell from 2.57e-17 to 2.12e-17 V^2/Hz and its term by 0.85 dB, and the varactor cell grew from 19993 to 24231 um^2. Alone on the 0.13 um core this change gives -113.4 dBc/Hz and 20.3 dB of tail-tone rejection at tt.
+
+In the third the PMOS pair was widened to 128 um, without the fixed MIM, to win back the swing. The swing rose to 0.844 V, but F rose to 4.46, so the Leeson term did not move. The gain came from the PMOS sensitivity (-0.27 MHz/mA) and the tail's (-3.1 MHz/mA). The fm bench then gave a rejection of 9.75, 11.4 and 10.7 dB at tt, ss and ff, below the specification's 10 dB at tt.
+
+The second attempt meets the stretch row at -114.8 dBc/Hz and keeps every binding row at tt, ss and ff except the model row at ff, whose enable fit stops because the enable run grows faster than the settled core. It costs the tail-tone stretch row, which the design meets: ``fm`` gives 13.9, 18.2 and 14.5 dB at tt, ss and ff against 20.1 dB at tt before, and the core's own sideband at tt rises from -35.1 to -28.9 dBc. The slow push of ``pn`` and the 20 MHz tone see the tail current through different paths, and the longer pair lowers the slow sensitivity while the core's own AM-to-FM conversion at 20 MHz rises. It also brings the smallest amplitude at ss from 0.741 to 0.672 V and t90 at ss from 7.95 to 10.2 ns. A row that is met is not given up for another, so none of the three was kept. The well filter alone leaves the row 0.6 dB short for 21% more varactor area and was not kept either. The phase-noise stretch row stays in signoff/pending with the design's -113.2 dBc/Hz and the best attempt's -114.8 dBc/Hz.
 
 Model envelope counted the idle wait as growth
 ----------------------------------------------
