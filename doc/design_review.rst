@@ -135,7 +135,7 @@ The signed-off third stage and the plan of the band-select stage were reviewed i
      - The model's t90 was 4.92 ns against 7.95 ns on transistors at ss, because it grew from the enable edge.
      - moderate
      - The model's growth rate rises after enable with a time constant fitted from a block run of core, tail and buffer, never from the startup bench.
-     - ``model.rst``: model t90 against the startup bench at every corner, 3 to 6% fast.
+     - ``model.rst``: model t90 against the startup bench at every corner, 2.9 to 3.3% fast.
    * - T6
      - Pushing reads -262 to -272 MHz/V at code 4, close to Kvco, so the supply must be quiet (6 nV/rtHz at 1 MHz).
      - moderate, open
