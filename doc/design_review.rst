@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A high-value varactor bias takes microseconds to settle after enable.
      - serious
      - No bias resistor on the varactor gates, and a well filter of about 30 ns.
-     - ``startup`` (amplitude and current), and the ``settle`` bench outside CI: at tt the frequency is 4.7712 GHz 50 ns after enable, 4.7935 GHz at 200 ns and 4.7939 GHz at 1 us, so it settles to within 0.5 MHz by 200 ns. The control logic's counts come from runs outside CI (doc/readings.rst, "Settling for the control logic"): bias_settle from power-up (54.5 us at ss, so BIAS_CYCLES = 6000 at 100 MHz), settle at ss after enable, and settle_change at ss after a band bit or a trim step (a trim step is still 0.9 MHz short at 250 ns). rtl/bazlc_ctrl.sv waits 250 ns after enable and after a trim change and 100 ns after a band change, and benches/logic_tb.sv checks the counts cycle by cycle. The real-number model carries the well's time constant and its step at enable, fitted from the varactor and core block runs at each corner (doc/model.rst); it steps the bank and the trim without delay, so the logic bench cannot judge whether the counts are long enough. Band and trim settling at tt and ff were not run with settle_change.
+     - ``startup`` (amplitude and current), and the ``settle`` bench outside CI: at tt the frequency is 4.7712 GHz 50 ns after enable, 4.7935 GHz at 200 ns and 4.7939 GHz at 1 us, so it settles to within 0.5 MHz by 200 ns. The control logic's counts come from runs outside CI (doc/readings.rst, "Settling for the control logic"): bias_settle from power-up (54.5 us at ss, so BIAS_CYCLES = 6000 at 100 MHz), settle at ss after enable, and settle_change at ss after a band bit or a trim step (a trim step is still 0.9 MHz short at 250 ns). rtl/bazlc_ctrl.sv waits 250 ns after enable and after a trim change and 100 ns after a band change, and benches/logic_tb.sv checks the counts cycle by cycle. The real-number model carries the well's time constant and its step at enable, fitted from the varactor and core block runs at each corner (doc/model.rst); it steps the bank and the trim without delay, so the logic bench cannot judge whether the counts are long enough. settle_change was later run at tt and ff as well (T4).
    * - R6
      - A four-period FFT reads a -50 dBc sideband as about -41 dBc.
      - moderate

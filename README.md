@@ -49,7 +49,7 @@ rtl/bazlc_ctrl.sv sits beside the macro in the PLL's 100 MHz clock domain and dr
 | a request made while ready is low | held and applied when the settle in progress ends, the latest value winning |
 | en_req low | en and ready fall on the next clock, and band and trim follow their requests directly |
 
-The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which leaves the frequency 0.4 MHz low 245 ns after enable at ss (settle bench). The band count covers a band bit switched off, which takes about 75 ns to come within 0.3 MHz at tt and is within 0.4 MHz from 25 ns at ss. A trim step moves the well with the tank's common mode and is still 0.9 MHz short 250 ns after it at ss, so a trim change waits as long as enable (settle_change bench, doc/readings.rst).
+The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which leaves the frequency 0.4 MHz low 245 ns after enable at ss (settle bench). The band count covers a band bit switched off, which is within the reading's scatter of about 0.6 MHz from 25 ns at tt, ss and ff. A trim step moves the well with the tank's common mode and is still 0.5 to 0.9 MHz short 250 ns after it, so a trim change waits as long as enable (settle_change bench, doc/readings.rst).
 
 ## Pins
 
