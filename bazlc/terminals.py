@@ -62,7 +62,10 @@ def lines(deck):
         if found:
             path = Path(found.group(1))
             path = path if path.is_absolute() else deck.parent / path
-            if path.is_file() and path.suffix in (".spice", ".sp", ".cir"):
+            # model libraries are left to ngspice, but a missing netlist would drop its cells unseen
+            if path.suffix in (".spice", ".sp", ".cir"):
+                if not path.is_file():
+                    raise NetlistError(f"{deck}: included netlist {path} does not exist")
                 statements.extend(lines(path))
             continue
         statements.append(text.strip())

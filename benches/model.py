@@ -196,8 +196,11 @@ def turn_on(enable, g_settled, g_loss, t90_settled):
     # the model loses tau (1 - exp(-t/tau)) by time t
     tau = loss
     for _ in range(50):
-        tau = loss / (1 - math.exp(-t90 / tau))
-    return tau, t90
+        step = loss / (1 - math.exp(-t90 / tau))
+        if abs(step - tau) < 1e-13:
+            return step, t90
+        tau = step
+    raise FitError("the turn-on time constant does not converge")
 
 
 def parameters(blocks, wire, vdd, temperature):

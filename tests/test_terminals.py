@@ -87,3 +87,9 @@ def test_unbalanced_subcircuit(tmp_path):
     (tmp_path / "deck.spice").write_text("title\n.subckt a x\nr1 x 0 1\n")
     with pytest.raises(terminals.NetlistError, match="has no .ends"):
         terminals.devices(tmp_path / "deck.spice", "xdut", ["fet4"])
+
+
+def test_missing_netlist_include(tmp_path):
+    (tmp_path / "deck.spice").write_text('title\n.include "cells.spice"\nxdut a b cell\n.end\n')
+    with pytest.raises(terminals.NetlistError, match="cells.spice does not exist"):
+        terminals.devices(tmp_path / "deck.spice", "xdut", ["fet4"])
