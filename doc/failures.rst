@@ -78,7 +78,7 @@ A probe run at ss (code 4, 40 ns, with a temporary deck that was not kept) shows
 
 The item stays in signoff/pending. The last two rows show the direction: a lower tail current lets the troughs rise, at the cost of amplitude and, through it, the Leeson term. Neither was kept, because the margin stays negative and the tt rejection falls. A stronger PMOS pair hardly raises the tank common mode, because the pair runs near weak inversion. What is left is a mirror with a lower saturation voltage, or accepting the mirror's edge as the amplitude limit and stating it in the datasheet.
 
-The last two rows put the core at the edge of the current-limited regime, where the margin can be positive by construction: the troughs stop short of the mirror's edge because the tail current, not the mirror, sets the swing. Both kept the drawn array's size and centroid by turning the outer fingers into dummies with their gates at vss, and both were run on the extracted core and tail (``signoff sim signoff/bazlc.toml``: osc and fm at every corner, osc at the two crossings, startup and tune at ss, typ and pn at tt, with DRC and LVS of the redrawn tail).
+The last two rows put the core at the edge of the current-limited regime, where the margin can be positive by construction: the troughs stop short of the mirror's edge because the tail current, not the mirror, sets the swing. Both kept the drawn array's size and centroid by turning the outer fingers into dummies with their gates at vss, and both were run on top of commit 9cfa821 on the extracted core and tail (``signoff sim signoff/bazlc.toml``: osc and fm at every corner, osc at the two crossings, startup and tune at ss, typ and pn at tt, with DRC and LVS of the redrawn tail).
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ The first stage's estimate met the stretch row of -114 dBc/Hz at tt with -114.5 
 Attempts on the phase-noise stretch row
 ---------------------------------------
 
-Three attempts were made on the largest terms, each on top of the one before, and each was judged by ``pn`` at tt on the extracted core, tail and varactor, with the core and varactor redrawn to match and DRC and LVS run on them (``signoff run signoff/core.toml --only drc,lvs,pex``). At commit 9cfa821 the estimate read -113.2 dBc/Hz. A .noise split at f0 (outside CI) put 46% of the tank's noise current in the PMOS pair, 21% in the NMOS pair, 7% in the trim pairs and the rest in the coil, varactor and bank. The tail's noise at 1 MHz comes almost entirely from the mirror diode, scaled by the 1:30 ratio, so a filter in the gate line would need nanofarads and was not tried.
+Three attempts were made on the largest terms, each on top of the one before and the first on commit 9cfa821, and each was judged by ``pn`` at tt on the extracted core, tail and varactor, with the core and varactor redrawn to match and DRC and LVS run on them (``signoff run signoff/core.toml --only drc,lvs,pex``). At commit 9cfa821 the estimate read -113.2 dBc/Hz. A .noise split at f0 (outside CI) put 46% of the tank's noise current in the PMOS pair, 21% in the NMOS pair, 7% in the trim pairs and the rest in the coil, varactor and bank. The tail's noise at 1 MHz comes almost entirely from the mirror diode, scaled by the 1:30 ratio, so a filter in the gate line would need nanofarads and was not tried.
 
 .. list-table:: pn at tt, dBc/Hz at 1 MHz (extracted core, tail and varactor)
    :header-rows: 1
@@ -268,9 +268,9 @@ Off bank plates at vdd
 
 The osc bench's terminal voltages (doc/voltages.rst) showed the bank's switches above the model cards' 1.5 V at every corner: at code 0 the LSB switch reached 1.573 V from drain to bulk at tt and 1.625 V from drain to gate at ff (extracted core, bank schematic). An off bit's plates were held at vdd through 25 kohm and carry about 0.74 of the tank swing, while the switch's gate and bulk sit at vss.
 
-The first fix held the off plates at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that ran from that rail. It brought the largest terminal voltage down to 1.447 V at tt, but a bit switched off must charge its plates from the divider, and the rail drooped and recovered with a time constant near 53 ns. settle_change at tt with band bit 0 switched off was 1.8 MHz short 25 ns after the change and still 0.4 MHz short at 100 ns, past the logic's band count.
+The first fix held the off plates at 0.6 vdd, from a 10 uA divider of two rhigh resistors decoupled by 1 pF, through a third inverter per bit that ran from that rail. It brought the largest terminal voltage down to 1.447 V at tt, but a bit switched off must charge its plates from the divider, and the rail drooped and recovered with a time constant near 53 ns. settle_change at tt with band bit 0 switched off was 1.8 MHz short 25 ns after the change and still 0.4 MHz short at 100 ns, past the logic's band count (commit 67f8ac6, extracted core, tail and varactor, bank and buffer schematic).
 
-The off plates are now held at ct, the tank's common mode, through an NMOS per bit driven from the bit's inverted select, and ct supplies the charge from the coil. An NMOS is used because a PMOS from ct has little overdrive at ss. With the plates at ct the largest terminal voltage is 1.448 V at tt, 1.431 V at ss and 1.417 V at ff, on the core's NMOS gates, and the bank's own devices see at most 1.272 V, at ff with its 1.26 V supply. The off state's junctions see less reverse bias, which costs 26 MHz at the top of the band at ss (f_high 5.277 GHz against 5.303 GHz, ``tune``) and leaves f_low at ff at 4.471 GHz.
+The off plates are now held at ct, the tank's common mode, through an NMOS per bit driven from the bit's inverted select, and ct supplies the charge from the coil. An NMOS is used because a PMOS from ct has little overdrive at ss. With the plates at ct (commit 9cfa821, the same cells) the largest terminal voltage is 1.448 V at tt, 1.431 V at ss and 1.417 V at ff, on the core's NMOS gates, and the bank's own devices see at most 1.272 V, at ff with its 1.26 V supply. The off state's junctions see less reverse bias, which costs 26 MHz at the top of the band at ss (f_high 5.277 GHz against 5.303 GHz, ``tune``) and leaves f_low at ff at 4.471 GHz.
 
 Model start-up from the tail alone
 ----------------------------------

@@ -101,7 +101,7 @@ The 20 MHz tone of 150 uA gives FM sidebands of -35.1, -41.8 and -31.4 dBc on th
 
 At 100 kHz the complementary core lies 10.2 dB below the reference at tt (7.6 to 11.5 dB over the corners). In the reference the tail current (-80.2 dBc/Hz at 100 kHz) and the NMOS pair's own noise (-82.8 dBc/Hz) dominate, because its a2 turns both into frequency at about 47 MHz/mA. The complementary core turns tail current into frequency at 9.1 MHz/mA and its NMOS pair's noise at 1.0 MHz/mA, so its close-in noise is set by the PMOS pair (-91.3 dBc/Hz at 100 kHz, -10.0 MHz/mA per device), the tail (-94.3 dBc/Hz) and the well node (-99.5 dBc/Hz). At 1 MHz the Leeson term (-117.1 dBc/Hz at tt, Q = 8.9, F = 4.6) and the FM terms of the well, the tail and the PMOS pair (-119 to -121 dBc/Hz each) are of the same size, which leaves the stretch row of -114 dBc/Hz 0.8 dB short. Three attempts on those terms are recorded in doc/failures.rst. The best reached -114.8 dBc/Hz but lost the tail-tone stretch row, so none was kept.
 
-signoff/pending lists what is not met, with its figures. The phase-noise stretch row is one. The tail mirror is another: it runs in shallow triode while the core oscillates (tail_margin_v -14 mV at tt, -44 mV at ss), and that is out of reach, because in this voltage-limited core the mirror's edge is what limits the swing. The balance of the core is the third, which the trim cannot reach (doc/failures.rst).
+signoff/pending lists what is not met, with its figures. The phase-noise stretch row is one. The tail mirror is another: it runs in shallow triode while the core oscillates (tail_margin_v -14 mV at tt, -44 mV at ss), and that is out of reach, because in this voltage-limited core the mirror's edge is what limits the swing. The balance of the core is the third, which the trim cannot reach (doc/failures.rst). It also lists what is not built yet: the layout of bank and buffer, the band-select search, and a fix for supply pushing, which stays close to Kvco.
 
 ![sub-bands](doc/tuning.png)
 

@@ -183,3 +183,6 @@ signoff/pending lists these items as open:
 | tail_headroom | out of reach by analysis and attempts: the voltage-limited core swings until the mirror reaches its edge, so tail_margin_v is -14 mV at tt, -44 mV at ss and -16 mV at ff (osc, extracted core and tail), and -65 mV at ff with 1.14 V and -51 mV at ss with fast passives (outside CI, before the bank change); a 1:24 mirror gives +3 mV at ss but loses the met tail-tone stretch row at tt (19.4 dB), and 1:22 loses the rejection row at ss; nine attempts in doc/failures.rst |
 | balance | a2/a1 of the core stays 0.46 to 0.48 /V over the four trim codes at tt, swept about each code's own oscillating averages (dc); zero needs about 2.0 mA into ct, where the amplitude falls to 0.51 V, or more than twice the PMOS width, against the 0.5 mA or 30% a trim may take; three attempts in doc/failures.rst, out of reach, and the fm search holds the trim code |
 | phase_noise_stretch | missed at -113.2 dBc/Hz at tt against -114 (pn estimate, extracted core); three attempts in doc/failures.rst, the best -114.8 dBc/Hz (PMOS pair at l = 0.22 um and a 0.2 kohm well filter), not kept because it loses the met tail-tone stretch row at tt (13.9 dB against 20) |
+| bank_buffer_layout | bank and buffer are schematics, not drawn, so every transistor row is judged on their schematics with estimated rails between cells; the next stage draws both (design review T8) |
+| band_select | the start-up band-select search in logic is not built; its review findings U1, U3, U4 and U5 wait for it |
+| supply_pushing | pushing reads -258.7 to -269.3 MHz/V at code 4 (push, CI run at 4b58d12), close to Kvco, so the supply must stay near 6 nV/rtHz at 1 MHz; no fix in this stage (design review T6) |
