@@ -24,21 +24,24 @@ build/models/svaricap_tlevc.lib: $(KIT_MODELS)/sg13g2_svaricaphv_mod.lib
 # core.toml's lvs a copy of the varactor's schematic and netlist that names the varicaps as the kit does
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/bank.py
+	$(PYTHON_EXE) layout/buffer.py
 	$(PYTHON_EXE) layout/varactor_extracted.py build/layout/varactor.gds spice/varactor.spice build/layout/varactor_extracted.spice
 	mkdir -p build/lvs
 	sed 's/ sg13_hv_svaricap_tlevc / sg13_hv_svaricap /' spice/varactor.spice > build/lvs/varactor.spice
 	sed 's/ sg13_hv_svaricap_tlevc / sg13_hv_svaricap /' build/layout/varactor_extracted.spice > build/lvs/varactor_extracted.spice
 	test $$(grep -c ' sg13_hv_svaricap ' build/lvs/varactor_extracted.spice) -eq 4
 
-# core and tail as magic extracts them, with their parallel fingers merged, for the simulations of bazlc.toml
+# the transistor cells as magic extracts them, with their parallel fingers merged, for the simulations of bazlc.toml
 extracted: layout
 	signoff extract signoff/core.toml core tail
-	python3 layout/merged.py build/extracted/core.spice build/layout/core_merged.spice
-	python3 layout/merged.py build/extracted/tail.spice build/layout/tail_merged.spice
+	signoff extract signoff/bank.toml bank
+	signoff extract signoff/buffer.toml buffer
+	for cell in core tail bank buffer; do python3 layout/merged.py build/extracted/$$cell.spice build/layout/$${cell}_merged.spice || exit 1; done
 
-doc/core_layout.png: layout/plot.py
+doc/layout.png: layout/plot.py
 	$(MAKE) layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=$@
+	klayout -zz -r layout/plot.py -rd cells="core tail varactor bank buffer" -rd png=$@
 
 typ: models extracted
 	signoff sim signoff/bazlc.toml typ --corner tt

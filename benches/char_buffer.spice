@@ -83,17 +83,16 @@ option method=gear reltol=1e-4
 
 * bias point
 op
-let tail_margin_v = v(xbac.dt) - @n.xbac.xmt.nsg13_lv_nmos[vdss]
-let pair_margin_v = v(opac) - v(xbac.tail) - @n.xbac.xm1.nsg13_lv_nmos[vdss]
+* node voltages only, because an extracted cell's devices are renumbered
+let mirror_drain_v = v(xbac.dt)
+let pair_source_v = v(xbac.tail)
 let switch_drop_mv = (v(xbac.tail) - v(xbac.dt)) * 1e3
 let gate_bias_v = v(xbac.gp)
 let idd_ma = -i(vsac) * 1e3
 let load_ma = -i(vload) * 1e3 / 6
-let tail_ma = @n.xbac.xmt.nsg13_lv_nmos[ids] * 1e3
 echo "idd_ma = $&idd_ma"
-echo "tail_ma = $&tail_ma"
-echo "tail_margin_v = $&tail_margin_v"
-echo "pair_margin_v = $&pair_margin_v"
+echo "mirror_drain_v = $&mirror_drain_v"
+echo "pair_source_v = $&pair_source_v"
 echo "switch_drop_mv = $&switch_drop_mv"
 echo "gate_bias_v = $&gate_bias_v"
 echo "load_ma = $&load_ma"

@@ -32,7 +32,7 @@ MODEL = ROOT / "model" / "bazlc_vco.sv"
 MODEL_TB = ROOT / "benches" / "model_tb.sv"
 ENVELOPE_TB = ROOT / "doc" / "datasheet_tb.sv"
 
-TRANSISTORS = "transistors, core, tail and varactor extracted; bank and buffer schematic"
+TRANSISTORS = "transistors, every cell extracted"
 SOURCES = {"pn": "estimate from .noise", "model": "model", "logic": "logic in Icarus", "flow": "OpenROAD flow of the logic"}
 BAND_CODE = 4
 OFFSET = 1e6
@@ -600,10 +600,10 @@ def write(run, curves, envelopes, out, names):
         "vtune pin, and a three-bit cap_cmim bank. A 1:30 NMOS tail mirror biases the core from the reference "
         "current, and a CML buffer drives a divider's input. A two-bit PMOS balance trim is held at one code.")
     add("")
-    add("Every figure below comes from that run. Transistor figures were simulated with core, tail and "
-        "varactor as extracted layouts and with bank, buffer and coil as schematics with estimated rail "
-        "loads. signoff's values.csv calls every row \"schematic\" because two of the five cells have no "
-        "layout. Phase-noise figures are estimates from .noise, because ngspice has no periodic noise "
+    add("Every figure below comes from that run. Transistor figures were simulated with core, tail, "
+        "varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and "
+        "estimated loads on the rails between cells, sized from the floor plan in doc/floorplan.rst. "
+        "Phase-noise figures are estimates from .noise, because ngspice has no periodic noise "
         "analysis. Model figures come from model/bazlc_vco.sv in Icarus with the parameters that the model "
         "bench fitted at each corner.")
     add("")
@@ -738,10 +738,11 @@ def write(run, curves, envelopes, out, names):
 
     add("## Layout")
     add("")
-    add("![drawn core](core_layout.png)")
+    add("![drawn cells](layout.png)")
     add("")
-    add("The drawn cells (core, tail and varactor), plotted by `make doc/core_layout.png` from the layout "
-        "that layout/core.py draws. This plot is not made from the sign-off run.")
+    add("The drawn cells, from the left core, tail, varactor, bank and buffer, plotted by `make doc/layout.png` "
+        "from the layouts that layout/core.py, layout/bank.py and layout/buffer.py draw. This plot is not "
+        "made from the sign-off run.")
     add("")
 
     add("## Integration")
