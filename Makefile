@@ -24,6 +24,7 @@ build/models/svaricap_tlevc.lib: $(KIT_MODELS)/sg13g2_svaricaphv_mod.lib
 # core.toml's lvs a copy of the varactor's schematic and netlist that names the varicaps as the kit does
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/bank.py
 	$(PYTHON_EXE) layout/varactor_extracted.py build/layout/varactor.gds spice/varactor.spice build/layout/varactor_extracted.spice
 	mkdir -p build/lvs
 	sed 's/ sg13_hv_svaricap_tlevc / sg13_hv_svaricap /' spice/varactor.spice > build/lvs/varactor.spice
