@@ -1,5 +1,9 @@
 .subckt div_load inp inn vdd vss
 
+* wiring from the macro's pins to the divider, about 150 um
+cwp inp vss 15f
+cwn inn vss 15f
+
 * clock pair of the first latch
 xm1 d1p inp s1 vss sg13_lv_nmos w=8u l=0.13u ng=2    $ steers the 0.5 mA latch tail on about 0.25 V of clock
 xm2 d1n inn s1 vss sg13_lv_nmos w=8u l=0.13u ng=2    $ same as xm1

@@ -4,7 +4,6 @@ from core import GAP, TRACK, Block, um
 import klayout.db as db
 
 PLATE = {"w": "8.97u", "l": "8.97u"}
-FIXED = {"w": "4.5u", "l": "4.5u"}
 BIAS = {"w": "0.5u", "l": "16u", "b": "0", "NumberOfSegments": 3, "SegmentConnection": "Serial"}
 HALF = 10
 TIE = 5.8
@@ -108,17 +107,7 @@ def section(block, bit, top, plates, pairs):
 def bank(path):
     block = Block(db.Layout(), "bank")
 
-    # fixed pair on the axis, each the mirror image of the other
-    # A bottom plate climbs to TopMetal1 beside its cap, because a Metal5 feed on one side only, beside bit 0's plate,
-    # loads tp about 0.4 fF more than tn.
-    for y, mirror, near, far in ((-5.1, False, -1, 1), (-11.8, True, 1, -1)):
-        metal5, metal6 = block.mim(FIXED, 2.25 if mirror else -2.25, y, mirror=mirror)
-        middle = metal6.center().y
-        block.box("tm1", (STRAP + 1) * near, middle - 1.25, 0, middle + 1.25)
-        block.box("m5", 0, middle - 1.25, 5.3 * far, middle + 1.25)
-        block.stack("m5", "tm1", 3.7 * far, middle - 1.25, 5.3 * far, middle + 1.25)
-        block.box("tm1", 3.7 * far, middle - 1.25, (STRAP + 1) * far, middle + 1.25)
-        top = metal5.bottom - 1.0
+    top = -1.0
 
     # bits, lsb nearest the tank
     tops = {}

@@ -380,8 +380,8 @@ def varactor(path):
 
     # fixed mim, mirrored
     top = y + 15.5 - 6.5
-    fixed = {"w": "6.45u", "l": "6.45u"}
-    left, right = block.mim(fixed, -10.5, top - 6.45), block.mim(fixed, 10.5, top - 6.45, mirror=True)
+    fixed = {"w": "7.2u", "l": "7.2u"}
+    left, right = block.mim(fixed, -10.5, top - 7.2), block.mim(fixed, 10.5, top - 7.2, mirror=True)
     for plates, side, upper, lower in ((left, -1, "tp", "tn"), (right, 1, "tn", "tp")):
         x = 7.3 * side
         block.top_plate(plates, x)

@@ -62,8 +62,4 @@ xd2r r2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
 xr2l l2 pb2 vss rppd w=0.5u l=48u   ; as xr0l
 xr2r r2 pb2 vss rppd w=0.5u l=48u   ; as xr0l
 
-* fixed part
-xcfa tp tn cap_cmim w=4.5u l=4.5u   ; 30 fF, with xcfb moves the band down about 2.5% so that code 7 reaches 4.6 GHz with fast mim at ss
-xcfb tn tp cap_cmim w=4.5u l=4.5u   ; reversed so each tank node carries one bottom plate
-
 .ends bank

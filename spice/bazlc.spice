@@ -6,12 +6,9 @@ xvar tp tn vtune ct vss varactor
 xbank tp tn ct b0 b1 b2 vdd vss bank
 xbuf tp tn outp outn nbias en vdd vss buffer
 
-* estimated loads of the rails between cells, at about 0.1 fF/um of 2 um upper metal
-* the floor plan puts the coil above the core, with varactor and bank beside the tank rails and the tail cell below the core
-cwtp tp vss 30f    $ tank rail from the core to coil, varactor, bank and buffer, about 300 um
-cwtn tn vss 30f    $ as cwtp
-cwct ct vss 10f    $ coil's centre tap to the varactor, about 100 um
-cwtail tail vss 5f    $ core to tail cell, about 50 um
-cwop outp vss 15f    $ buffer to the divider's input
-cwon outn vss 15f    $ as cwop
+* rails between cells, 0.1 fF/um of 2 um upper metal over the lengths of doc/floorplan.rst
+cwtp tp vss 41f    $ coil to core 42 um, varactor 100 um, bank 91 um, buffer 178 um
+cwtn tn vss 33f    $ as cwtp, the two run as a pair
+cwct ct vss 80f    $ coil's centre tap round the coil to the varactor and bank, 830 um
+cwtail tail vss 5f    $ core to tail cell, 47 um
 .ends bazlc

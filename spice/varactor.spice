@@ -9,8 +9,8 @@ xvar3 tp w tn vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=8   ; as xvar1
 xvar4 tn w tp vss sg13_hv_svaricap_tlevc w=9.74u l=0.5u Nx=8   ; as xvar2
 
 * fixed part of the window
-xfix1 tp tn cap_cmim w=6.45u l=6.45u   ; 63 fF, with xfix2 lifts the varicaps' 290 fF floor to 415 fF
-xfix2 tn tp cap_cmim w=6.45u l=6.45u   ; reversed so each tank node carries one bottom plate
+xfix1 tp tn cap_cmim w=7.2u l=7.2u   ; 79 fF, with xfix2 lifts the varicaps' 290 fF floor and sets the band's centre
+xfix2 tn tp cap_cmim w=7.2u l=7.2u   ; reversed so each tank node carries one bottom plate
 
 * well filter
 xrw vtune w vss rppd w=2u l=3.5u   ; 0.5 kohm, so that with the loop filter's 1 kohm the well's fm noise stays near -119 dBc/Hz at 1 MHz
