@@ -84,7 +84,7 @@ xr2l l2 n2 vss rppd w=0.5u l=48u   $ as xr0l
 xr2r r2 n2 vss rppd w=0.5u l=48u   $ as xr0l
 
 * fixed part
-xcfa tp tn cap_cmim w=3.2u l=3.2u   $ 15 fF, with xcfb half the core's bank's fixed part, so both move down together
+xcfa tp tn cap_cmim w=3.2u l=3.2u   $ 15 fF, with xcfb keeps the reference's band on the core's (char_ref)
 xcfb tn tp cap_cmim w=3.2u l=3.2u   $ reversed, one bottom plate on each node
 
 .ends ref_bank

@@ -87,8 +87,8 @@ The first stage's circuit, benches and CI results were reviewed in the same way,
    * - S5
      - Dropping all wire loads once the cells were drawn would also drop the rails between cells, and f_low at ss with fast MIM would pass 4.6 GHz.
      - serious
-     - spice/bazlc.spice keeps 30 fF on each tank rail, 10 fF on ct, 5 fF on the tail and 15 fF on each output. With the core extracted, f_low at ss with fast MIM still came to 4.658 GHz, so the bank gained a fixed 60 fF MIM pair.
-     - ``tune`` at the three corners and at both passive crossings on the extracted core (``crossings.rst``): f_low at most 4.549 GHz and f_high at least 5.217 GHz.
+     - spice/bazlc.spice keeps loads only for the rails between cells, from the floor plan in ``floorplan.rst``: 41 fF on each tank rail, 80 fF on ct and 5 fF on the tail. The wire to the divider (15 fF a side) sits in the benches' divider load. Everything inside a cell comes from its extraction. Once the drawn bank was extracted, the bank's fixed pair moved into the varactor at half its size (``failures.rst``).
+     - ``tune`` at the three corners in CI and at both passive crossings with every cell extracted (``crossings.rst``): f_low at most 4.575 GHz and f_high at least 5.153 GHz at the crossings.
    * - S6
      - Most of the FM rejection is a cancellation between the varactor's common-mode path and the core's own, and was not checked across vtune or mismatch.
      - serious
@@ -147,10 +147,10 @@ The signed-off third stage and the plan of the band-select stage were reviewed i
      - Three attempts on the largest terms: the PMOS pair at l = 0.22 um, then a 0.2 kohm well filter, then a 128 um PMOS pair. The best meets the row at -114.8 dBc/Hz but loses the tail-tone stretch row at tt, which the design meets, so none was kept.
      - ``pn`` at tt for each attempt, with its terms (``failures.rst``). The row stays in signoff/pending at -113.2 dBc/Hz.
    * - T8
-     - Bank and buffer have no layout, so every row is judged on their schematics and the rails between cells stay estimated.
+     - Bank and buffer had no layout, so every row was judged on their schematics and the rails between cells stayed estimated.
      - serious
-     - The next stage draws both. Not built yet.
-     - Not built yet. signoff names every transistor row "on the schematic".
+     - layout/bank.py and layout/buffer.py draw both cells. signoff/bazlc.toml simulates every cell as extracted, and signoff/bank.toml and signoff/buffer.toml check each new cell's DRC, LVS and extraction with one row of its own (the MSB branch's Q and the buffer's swing at 5 GHz).
+     - CI's values.csv names the layout for every transistor row at tt, ss and ff. tests/faults/bank_gate_swapped.patch puts bit 1's switch gate on bit 0's drive and must fail the bank's LVS.
    * - U1
      - A 2 us co-simulation cannot resolve the sub-bands.
      - serious

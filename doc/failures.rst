@@ -278,3 +278,23 @@ Model start-up from the tail alone
 The model's first start-up grew from the enable edge and read t90 near 4.9 ns at ss against the startup bench's 7.95 ns. A slow tail was expected, but the tail cell alone does not show one. With en raised through 500 ohm with a 100 ps edge and its node held at 0.13 V, the oscillating tail voltage at ss, the core current reaches 90% of its final 2.50 mA within 0.1 ns and overshoots to 3.8 mA, because the switch's drain step kicks nbias from 0.367 to 0.401 V. It settles over about 20 ns (ngspice at ss, a temporary deck that was not kept). A delay fitted to that run would have left the model as fast as before.
 
 A probe run of the whole oscillator at ss (30 ns from en low, extracted core, at commit 92d4c74, not kept) showed the cause in the core. About 1 ns after enable the tank's common mode has fallen from 0.97 to 0.61 V and the coupled NMOS gates have followed it from vbn (1.02 V) to 0.72 V. The tail node is at 0.03 V, so the mirror runs in deep triode, and the supply current is 2.1 mA against 4.0 mA 5 ns after enable, while the gates recover through their 10 kohm resistors. The model bench now runs core, tail and buffer together with en raised under a 0.05 V swing, and the model's growth rate rises with the time constant fitted from that run (doc/model.rst). The bench also read the model's t90 at code 0 and 0.2 V, which is not the startup bench's point, and now reads it at code 4 and vdd/2.
+
+Off capacitance of the drawn bank switches
+------------------------------------------
+
+The first drawing of the bank ran each switch finger's strips down side by side to source and drain tracks under the row, and the DC lines to the bias resistors were 0.6 um wide with 0.4 um between them. Its extraction coupled l2 to r2 by 80.6 fF (about 0.5 fF a finger) and l0 to l1 by 12 fF, and ``char_bank`` at tt on the extracted cell read 110.8 fF for the MSB switched off against 65.7 fF on the schematic, and 268.7 fF at code 0 against 178.1 fF. The l and r tracks now lie over the fingers, one via per strip, and the DC lines are 0.3 um wide with 0.9 um gaps. The MSB's off capacitance is then 98.7 fF, and code 0 reads 245.6 fF (``signoff sim signoff/bank.toml char_bank --corner tt``, drawn bank with its fixed pair). What remains is the coupling between neighbouring strips inside the kit's 2 um fingers, which grows with the switch's width, so the LSB step falls from 44 to about 36 fF and the bank's range from 311 to 257 fF.
+
+With that bank and the buffer extracted, ``tune`` at tt moved from 4.386 to 4.357 GHz at the bottom and from 5.327 to 5.180 GHz at the top, and ``typ`` from 4.718 to 4.649 GHz, 49 MHz inside the 4.6 GHz limit. The bank's 4.5 um fixed pair (61 fF across the tank) was taken out, which also leaves the bank with only unit plates, and the varactor's fixed pair grew from 6.45 to 7.2 um, which puts back half of it (31 fF). ``typ`` at tt then reads 4.721 GHz and ``tune`` 4.416 to 5.280 GHz.
+
+Drawing faults in the bank and buffer
+-------------------------------------
+
+Three faults were found by the checks while the two cells were drawn, and each was fixed in the drawing.
+
+- ``Block.write`` trims each track to every via inside its box, whatever net the via is on. Two tracks of different nets at one level with overlapping spans therefore merged, and the bank's mirrored pull-down halves, drawn over the whole width, shorted l2 to r2 in LVS. Each half now has a span of its own.
+- The buffer's vss rails at the ends of the tail array started at the lower edge of the tie, which is what ``tie`` returns, and missed its track. The top ties of pair and array formed a net of their own that Magic joined to vss only through the substrate, and LVS passed until the divider switch's source was wired to it, when signoff reported the device as reaching its net only through the substrate. The rails now start at the tie's upper edge.
+- The buffer pair's diffusion first ended in dummies tied to the tail, and Magic gave one of them the tail node's whole diffusion a second time (33 pm2, 0.38 mm), as in the drawn core's note above. The dummies are now segments of their own on vss, one finger pitch from the pair.
+
+``char_buffer`` read the margins of the mirror and the pair from the devices' own operating points (``@n.xbac.xmt``), which an extracted netlist renames, so on the drawn buffer ngspice stopped and its swing row was not measured. The bench now prints the mirror's drain and the pair's source voltages instead.
+
+The planted fault that wires the buffer's mirror gate to en edited only the schematic. Once the buffer was drawn, signoff refused the patched copy because its extracted netlist no longer matched the schematic, so the fault could not fail the supply-current row. The patch now makes the same slip in layout/buffer.py as well and rebuilds the extracted netlists.

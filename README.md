@@ -109,9 +109,21 @@ The plot shows each band code's range over the tuning voltage at the three corne
 
 ## Layout
 
-layout/core.py draws core, tail and varactor with the kit's PCells into build/layout/ (never committed). The core's PMOS and NMOS pairs are interdigitated with dummies, their drains on two tank rails mirrored about the tank's axis, and the coupling and fixed MIMs mirrored about it too. The tail's mirror and diode share one array of L = 1 um fingers with dummies at both ends, and the four varicaps sit in two mirrored pairs. signoff/core.toml checks DRC, LVS and extraction of the three cells and holds one row of its own, the tail block's core current.
+layout/core.py draws core, tail and varactor with the kit's PCells into build/layout/ (never committed), and layout/bank.py and layout/buffer.py draw bank and buffer with the same few functions, which they import from it. Every cell is laid out about its own axis so that tp and tn see the same devices and wiring.
 
-![drawn core](doc/core_layout.png)
+| Cell | Size (um) | Layout |
+|---|---|---|
+| core | 31.8 x 137.5 | PMOS and NMOS pairs interdigitated with dummies, drains on two tank rails mirrored about the axis, coupling and trim MIMs mirrored |
+| tail | 141.8 x 179.2 | mirror and diode in one array of L = 1 um fingers with dummies at both ends, vbn filter plates below |
+| varactor | 115.2 x 174.3 | four varicaps in two mirrored pairs, the fixed MIM pair, the well filter's four plates |
+| bank | 51.6 x 104.1 | 14 unit plates of 8.97 um in two mirrored columns on TopMetal1 straps, each bit's switch on the axis as two mirrored halves, pull-downs, bias resistors and drive inverters at the end away from the tank |
+| buffer | 111.6 x 45.0 | CML pair ABBA with dummies, loads beside the drains, coupling MIMs and gate resistors mirrored, tail mirror and enable switch in one array |
+
+signoff/core.toml checks DRC, LVS and extraction of core, tail and varactor and holds the tail block's core current. signoff/bank.toml and signoff/buffer.toml do the same for one cell each, with the MSB branch's Q (char_bank) and the buffer's swing into the divider at 5 GHz (char_buffer) as their rows. signoff/bazlc.toml simulates every cell as extracted (capacitance only). The coil stays a lumped model, and the rails between cells carry loads estimated from the floor plan in doc/floorplan.rst.
+
+![drawn cells](doc/layout.png)
+
+From the left: core, tail, varactor, bank and buffer, plotted by `make doc/layout.png`.
 
 layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
 
@@ -140,11 +152,12 @@ Other runs:
 | `make trim` | the dc bench and the FM sideband over the four trim codes at typical |
 | `make fm-mim` | the fm bench on a copy whose varicaps are replaced by equal MIM in both cores (exits non-zero when that copy misses the rejection row, as it does) |
 | `make models` | build/models/svaricap_tlevc.lib from the kit |
-| `make signoff CFG=core` | `signoff run` on signoff/core.toml: DRC, LVS and extraction of the drawn cells, and the tail block's row |
-| `make layout` | build/layout/core.gds, tail.gds and varactor.gds from layout/core.py, and the varactor's netlist build/layout/varactor_extracted.spice |
-| `make extracted` | core and tail as Magic extracts them, with their parallel fingers merged by layout/merged.py (doc/failures.rst), which signoff/bazlc.toml simulates |
+| `make signoff CFG=core` | `signoff run` on signoff/core.toml: DRC, LVS and extraction of core, tail and varactor, and the tail block's row |
+| `make signoff CFG=bank`, `CFG=buffer` | `signoff run` on signoff/bank.toml or signoff/buffer.toml: DRC, LVS and extraction of that cell and its own row |
+| `make layout` | build/layout/core.gds, tail.gds, varactor.gds, bank.gds and buffer.gds from layout/core.py, bank.py and buffer.py, and the varactor's netlist build/layout/varactor_extracted.spice |
+| `make extracted` | core, tail, bank and buffer as Magic extracts them, with their parallel fingers merged by layout/merged.py (doc/failures.rst), which signoff/bazlc.toml simulates |
 | `make rules` | layout/rules.py on every GDS in build/layout |
-| `make doc/core_layout.png` | the plot of the drawn core |
+| `make doc/layout.png` | the plot of the five drawn cells |
 | `signoff sim signoff/bazlc.toml settle --corner tt` | frequency 50 ns, 200 ns and 1 us after enable |
 | `signoff sim signoff/bazlc.toml settle_change --corner tt --at change=1` | frequency after band bit 0 switched off (change=0) or the trim taken from 3 to 0 (change=1) |
 | `signoff sim extra/crossings.toml BENCH --corner ss_passive_fast` | a bench at a crossing of passives against transistors (doc/crossings.rst) |
