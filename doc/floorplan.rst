@@ -1,7 +1,7 @@
 Floor plan
 ==========
 
-The macro is laid out about the tank's axis, a vertical line through the coil's two terminals and the core. The coil sits at the top. Core, varactor and bank hang from a horizontal pair of tank straps just under the coil, the buffer sits at the right-hand edge so that outp and outn leave the macro directly, and the tail cell lies under the core. Coordinates are in um, with the origin on the axis at the coil's lower edge.
+The macro is laid out about the tank's axis, a vertical line through the coil's two terminals and the core. The coil sits at the top. Core, varactor and bank hang from a horizontal pair of tank straps just under the coil, the buffer sits at the right-hand edge so that outp and outn leave the macro directly, and the tail cell lies under the core. Coordinates are in um, with the origin on the axis at the coil's lower edge. The plan places the drawn cells' outlines and pin labels as layout/core.py, bank.py and buffer.py write them. The top level itself is not drawn, and the coil's outline is an allowance for a 1 nH differential coil, not a drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ The macro is laid out about the tank's axis, a vertical line through the coil's 
      - 141.8 x 179.2
      - (-26, -336.7)
      - (115.8, -157.5)
-     - tail (0, -193.8)
+     - tail (4.9, -193.8)
 
-Cells are 20 um apart. The tank straps are a pair of 2 um TopMetal1 lines at y = -5 that run from the axis to each cell's centre and then along its top edge to its pins, so tp and tn have the same length to every cell. Their lengths, and the loads that spice/bazlc.spice puts on each net at 0.1 fF/um (area, fringe and the neighbouring strap), are:
+Cells side by side are 20 um apart, and the tail cell sits 10 um under the core. The tank straps are a pair of 2 um TopMetal1 lines at y = -5 that run from the axis to each cell's centre and then along its top edge to its pins, so tp and tn have the same length to every cell. Their lengths, and the loads that spice/bazlc.spice puts on each net at 0.1 fF/um (area, fringe and the neighbouring strap), are:
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ Cells are 20 um apart. The tank straps are a pair of 2 um TopMetal1 lines at y =
      - 83
    * - tail
      - core to tail cell
-     - 47
-     - 4.7
+     - 52
+     - 5.2
 
 spice/bazlc.spice rounds these to 41 fF on tp and on tn, 80 fF on ct and 5 fF on tail. Everything inside a drawn cell comes from its extracted netlist, and nothing there is estimated. The wire from outp and outn to the divider, about 150 um and 15 fF a side, belongs to the PLL and sits in the benches' divider load (benches/div_load.spice). vbn, nbias, vtune and the logic inputs carry no RF, so their wires get no load.
