@@ -284,7 +284,7 @@ Off capacitance of the drawn bank switches
 
 The first drawing of the bank ran each switch finger's strips down side by side to source and drain tracks under the row, and the DC lines to the bias resistors were 0.6 um wide with 0.4 um between them. Its extraction coupled l2 to r2 by 80.6 fF (about 0.5 fF a finger) and l0 to l1 by 12 fF, and ``char_bank`` at tt on the extracted cell read 110.8 fF for the MSB switched off against 65.7 fF on the schematic, and 268.7 fF at code 0 against 178.1 fF. The l and r tracks now lie over the fingers, one via per strip, and the DC lines are 0.3 um wide with 0.9 um gaps. The MSB's off capacitance is then 98.7 fF, and code 0 reads 245.6 fF (``signoff sim signoff/bank.toml char_bank --corner tt``, drawn bank with its fixed pair). What remains is the coupling between neighbouring strips inside the kit's 2 um fingers, which grows with the switch's width, so the LSB step falls from 44 to about 36 fF and the bank's range from 311 to 257 fF.
 
-With that bank and the buffer extracted, ``tune`` at tt moved from 4.386 to 4.357 GHz at the bottom and from 5.327 to 5.180 GHz at the top, and ``typ`` from 4.718 to 4.649 GHz, 49 MHz inside the 4.6 GHz limit. The bank's 4.5 um fixed pair (61 fF across the tank) was taken out, which also leaves the bank with only unit plates, and the varactor's fixed pair grew from 6.45 to 7.2 um, which puts back half of it (31 fF). ``typ`` at tt then reads 4.721 GHz and ``tune`` 4.416 to 5.280 GHz.
+With that bank and the buffer extracted, ``tune`` at tt moved from 4.386 to 4.357 GHz at the bottom and from 5.327 to 5.180 GHz at the top, and ``typ`` from 4.718 to 4.649 GHz, 49 MHz inside the 4.6 GHz limit (``signoff sim`` on the tree of commit 3d8619f with the rail loads of f767083, extracted cells). The bank's 4.5 um fixed pair (61 fF across the tank) was taken out, which also leaves the bank with only unit plates, and the varactor's fixed pair grew from 6.45 to 7.2 um, which puts back half of it (31 fF). ``typ`` at tt then read 4.721 GHz and ``tune`` 4.416 to 5.280 GHz (CI run at a74f55c, extracted cells, with the unequal rail loads of the note below).
 
 Drawing faults in the bank and buffer
 -------------------------------------
@@ -298,3 +298,8 @@ Three faults were found by the checks while the two cells were drawn, and each w
 ``char_buffer`` read the margins of the mirror and the pair from the devices' own operating points (``@n.xbac.xmt``), which an extracted netlist renames, so on the drawn buffer ngspice stopped and its swing row was not measured. The bench now prints the mirror's drain and the pair's source voltages instead.
 
 The planted fault that wires the buffer's mirror gate to en edited only the schematic. Once the buffer was drawn, signoff refused the patched copy because its extracted netlist no longer matched the schematic, so the fault could not fail the supply-current row. The patch now makes the same slip in layout/buffer.py as well and rebuilds the extracted netlists.
+
+Unequal rail loads on tp and tn
+-------------------------------
+
+When the rail loads were resized from the floor plan, cwtp was raised to 41 fF and cwtn was left at 33 fF, so the tank carried 8 fF more on tp than on tn in every simulation from commit f767083 to db81891, the CI runs at a74f55c and db81891 among them. It was found by reading the change before stopping. cwtn is now 41 fF, and the figures that the README, the datasheet and doc/crossings.rst quote come from runs made after the fix. The intermediate figures in the note on the bank's off capacitance above were made with the unequal loads.

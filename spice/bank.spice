@@ -16,7 +16,7 @@ xn0d pb0 n0 ct vss sg13_lv_nmos w=2u l=0.13u   ; plates to ct with the bit off, 
 * lsb, 61 ff on
 xc0p tp l0 cap_cmim w=8.97u l=8.97u   ; 122 ff, two in series give 61 ff on; top plates face the tank on both sides, so the bottom plates' substrate load sits on the switch nodes alike
 xc0n tn r0 cap_cmim w=8.97u l=8.97u   ; as xc0p
-xs0 l0 g0 r0 vss sg13_lv_nmos w=80u l=0.13u ng=40   ; 8 ohm on, and its off load sets 16 ff off for a 45 ff step
+xs0 l0 g0 r0 vss sg13_lv_nmos w=80u l=0.13u ng=40   ; 8 ohm on, and its off load sets 16 ff off for a 45 ff step on the schematic (25 ff off, 36 ff step as drawn)
 xd0l l0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; pulls the plate down fast, small to keep the off load low
 xd0r r0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xd0l
 xr0l l0 pb0 vss rppd w=0.5u l=48u   ; 25 kohm, large against the tank's 300 ohm

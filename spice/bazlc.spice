@@ -8,7 +8,7 @@ xbuf tp tn outp outn nbias en vdd vss buffer
 
 * rails between cells, 0.1 fF/um of 2 um upper metal over the lengths of doc/floorplan.rst
 cwtp tp vss 41f    $ coil to core 42 um, varactor 100 um, bank 91 um, buffer 178 um
-cwtn tn vss 33f    $ as cwtp, the two run as a pair
+cwtn tn vss 41f    $ as cwtp, the two run as a pair
 cwct ct vss 80f    $ coil's centre tap round the coil to the varactor and bank, 830 um
 cwtail tail vss 5f    $ core to tail cell, 52 um
 .ends bazlc
