@@ -82,7 +82,7 @@ Once core, tail and varactor were drawn, the benches that bear on the tank were 
 
 osc at ff with 1.14 V gave 0.770 V and a tail margin of -65 mV. Every row that these benches bear on is met at the crossings. The tightest is still the lowest frequency with fast MIM and slow MOS, now 51 MHz inside the limit.
 
-With bank and buffer drawn and every cell extracted, and the fixed tank capacitance moved from the bank to the varactor, typ and tune were run again at the passive crossings (``signoff sim extra/crossings.toml BENCH --corner C``, on the tree that carries doc/floorplan.rst):
+With bank and buffer drawn and every cell extracted, and the fixed tank capacitance moved from the bank to the varactor, typ and tune were run again at the passive crossings (``signoff sim extra/crossings.toml BENCH --corner C``, on the tree of commit 7f49134, extracted cells):
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +93,11 @@ With bank and buffer drawn and every cell extracted, and the fixed tank capacita
      - ff_passive_slow
    * - typ
      - f0 at code 4, amplitude, supply current
-     - 4.880 GHz, 0.861 V, 4.12 mA
-     - 4.577 GHz, 0.814 V, 4.95 mA
+     - 4.875 GHz, 0.860 V, 4.12 mA
+     - 4.573 GHz, 0.813 V, 4.95 mA
    * - tune
      - lowest and highest frequency, smallest overlap
-     - 4.575 GHz, 5.408 GHz, 146.1 MHz
-     - 4.275 GHz, 5.153 GHz, 120.7 MHz
+     - 4.571 GHz, 5.402 GHz, 145.8 MHz
+     - 4.272 GHz, 5.148 GHz, 120.3 MHz
 
-The lowest frequency with fast MIM and slow MOS is 25 MHz inside the 4.6 GHz limit, and the highest with slow MIM and fast MOS 153 MHz above 5.0 GHz. With slow MIM and fast MOS, code 4 at vdd/2 now lies at 4.577 GHz, below the band, where the earlier run read 4.635 GHz. The row that asks for code 4 in band is held at tt only, and the PLL picks the band code, so this is recorded and not fixed. osc and startup were not run again at the crossings.
+The lowest frequency with fast MIM and slow MOS is 29 MHz inside the 4.6 GHz limit, and the highest with slow MIM and fast MOS 148 MHz above 5.0 GHz. With slow MIM and fast MOS, code 4 at vdd/2 now lies at 4.573 GHz, below the band, where the earlier run read 4.635 GHz. The row that asks for code 4 in band is held at tt only, and the PLL picks the band code, so this is recorded and not fixed. osc and startup were not run again at the crossings.

@@ -88,7 +88,7 @@ The first stage's circuit, benches and CI results were reviewed in the same way,
      - Dropping all wire loads once the cells were drawn would also drop the rails between cells, and f_low at ss with fast MIM would pass 4.6 GHz.
      - serious
      - spice/bazlc.spice keeps loads only for the rails between cells, from the floor plan in ``floorplan.rst``: 41 fF on each tank rail, 80 fF on ct and 5 fF on the tail. The wire to the divider (15 fF a side) sits in the benches' divider load. Everything inside a cell comes from its extraction. Once the drawn bank was extracted, the bank's fixed pair moved into the varactor at half its size (``failures.rst``).
-     - ``tune`` at the three corners in CI and at both passive crossings with every cell extracted (``crossings.rst``): f_low at most 4.575 GHz and f_high at least 5.153 GHz at the crossings.
+     - ``tune`` at the three corners in CI and at both passive crossings with every cell extracted (``crossings.rst``): f_low at most 4.571 GHz and f_high at least 5.148 GHz at the crossings (commit 7f49134).
    * - S6
      - Most of the FM rejection is a cancellation between the varactor's common-mode path and the core's own, and was not checked across vtune or mismatch.
      - serious

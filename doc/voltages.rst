@@ -70,7 +70,7 @@ The buffer's gates stay below 1.5 V at ff, so its gate divider was left as it wa
 With every cell drawn
 ---------------------
 
-With bank and buffer drawn and every cell extracted (CI run at commit a74f55c, 56 transistors after parallel fingers are merged), vterm_max_v is 1.445 V at tt and 1.426 V at ss, at the core's coupled NMOS from gate to bulk at code 0 as before, and 1.422 V at ff, where the buffer's CML pair from gate to bulk is now the largest (1.407 V with the buffer as a schematic). Why the drawn buffer's gate peak is 15 mV higher was not looked into. The only gate peaks above 1.32 V are those of the core NMOS pair to the tail node at ss, code 0 (1.331 and 1.330 V).
+With bank and buffer drawn and every cell extracted (CI run at commit 7f49134, 56 transistors after parallel fingers are merged), vterm_max_v is 1.443 V at tt and 1.425 V at ss, at the core's coupled NMOS from gate to bulk at code 0 as before, and 1.421 V at ff, where the buffer's CML pair from gate to bulk is now the largest (1.407 V with the buffer as a schematic). Why the drawn buffer's gate peak is 15 mV higher was not looked into. The only gate peaks above 1.32 V are those of the core NMOS pair to the tail node at ss, code 0 (1.330 V for both).
 
 Gate peaks above 1.32 V
 -----------------------

@@ -65,30 +65,30 @@ The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME at commit a74f55c (19 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, with its error 0.254% at tt, 0.199% at ss and 0.369% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last row is the project's own: the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). doc/datasheet.md gives the same run over corners, with its curves.
+The figures below come from `.ci/run` on a clean clone with an empty HOME at commit 7f49134 (18 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last row is the project's own: the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). doc/datasheet.md gives the same run over corners, with its curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole oscillator oscillates in band at mid code and mid tuning voltage (transistors) | at least 4.6, at most 5 | 4.721 | GHz | tt | 4.721 | 4.721 | met |
-| supply current, core, tail, buffer and bias, oscillating (transistors) | at most 6 | 4.5482 | mA | tt | 4.5482 | 4.5482 | met |
-| lowest frequency over band codes and tuning range (extracted transistors) | at most 4.6 | 4.4976 | GHz | ff | 4.3403 | 4.4976 | met |
-| highest frequency over band codes and tuning range (extracted transistors) | at least 5 | 5.2326 | GHz | ss | 5.2326 | 5.3215 | met |
-| smallest overlap of frequency-adjacent sub-bands within 4.6 to 5.0 GHz (extracted transistors) | at least 0 | 113.7 | MHz | ss | 113.7 | 154.2 | met |
-| smallest differential peak amplitude over the band, buffer loaded by the divider (extracted transistors) | at least 0.5 | 0.74794 | V | ss | 0.74794 | 0.84445 | met |
-| enable to 90% of final amplitude (transistors) | at most 50 | 7.538 | ns | ss | 7.538 | 7.538 | met |
-| estimated phase noise at 1 MHz offset, from extracted .noise (estimate) | at most -107 | -112.92 | dBc/Hz | ff | -113.05 | -112.92 | met |
+| whole oscillator oscillates in band at mid code and mid tuning voltage (transistors) | at least 4.6, at most 5 | 4.7167 | GHz | tt | 4.7167 | 4.7167 | met |
+| supply current, core, tail, buffer and bias, oscillating (transistors) | at most 6 | 4.548 | mA | tt | 4.548 | 4.548 | met |
+| lowest frequency over band codes and tuning range (extracted transistors) | at most 4.6 | 4.494 | GHz | ff | 4.337 | 4.494 | met |
+| highest frequency over band codes and tuning range (extracted transistors) | at least 5 | 5.2268 | GHz | ss | 5.2268 | 5.3155 | met |
+| smallest overlap of frequency-adjacent sub-bands within 4.6 to 5.0 GHz (extracted transistors) | at least 0 | 113.5 | MHz | ss | 113.5 | 153.7 | met |
+| smallest differential peak amplitude over the band, buffer loaded by the divider (extracted transistors) | at least 0.5 | 0.74691 | V | ss | 0.74691 | 0.84411 | met |
+| enable to 90% of final amplitude (transistors) | at most 50 | 7.7439 | ns | ss | 7.7439 | 7.7439 | met |
+| estimated phase noise at 1 MHz offset, from extracted .noise (estimate) | at most -107 | -112.95 | dBc/Hz | ss | -113.05 | -112.95 | met |
 | estimated phase noise at 1 MHz offset (estimate) | at most -114 | -113.05 | dBc/Hz | tt | -113.05 | -113.05 | missed (stretch) |
-| 20 MHz tail tone of 5% of tail current, FM sideband below the reference core's, mid-band, trim at the typical code (transistors) | at least 10 | 16.985 | dB | ff | 16.985 | 24.851 | met |
-| tail-tone FM sideband rejection (transistors) | at least 20 | 20.692 | dB | tt | 20.692 | 20.692 | met (stretch) |
-| largest frequency error of the real-number model against the transistors (model) | at most 1 | 0.36862 | % | ff | 0.19925 | 0.36862 | met |
-| supply pushing at mid-band (transistors), reported only | no limit | -272.91 | MHz/V | tt | -272.91 | -264.9 | measured (stretch) |
-| spread of a2/a1 from the DC sweep of the core, fixed-seed mismatch, reported only | no limit | 0.011645 | 1/V | tt, sigma of 20 samples | 0.011645 | 0.011645 | measured (stretch) |
+| 20 MHz tail tone of 5% of tail current, FM sideband below the reference core's, mid-band, trim at the typical code (transistors) | at least 10 | 17.011 | dB | ff | 17.011 | 24.832 | met |
+| tail-tone FM sideband rejection (transistors) | at least 20 | 20.736 | dB | tt | 20.736 | 20.736 | met (stretch) |
+| largest frequency error of the real-number model against the transistors (model) | at most 1 | 0.35763 | % | ff | 0.18896 | 0.35763 | met |
+| supply pushing at mid-band (transistors), reported only | no limit | -272.26 | MHz/V | tt | -272.26 | -264.24 | measured (stretch) |
+| spread of a2/a1 from the DC sweep of the core, fixed-seed mismatch, reported only | no limit | 0.011629 | 1/V | tt, sigma of 20 samples | 0.011629 | 0.011629 | measured (stretch) |
 | self-checking bench of the control logic around the real-number model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 5.934 | ns | tt | 5.934 | 5.934 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1821 | ns | tt | 0.1821 | 0.1821 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| largest voltage between any two terminals of a thin-oxide device in core, tail, bank and buffer, codes 0, 4 and 7 (transistors) | at most 1.5 | 1.445 | V | tt | 1.422 | 1.445 | met |
+| largest voltage between any two terminals of a thin-oxide device in core, tail, bank and buffer, codes 0, 4 and 7 (transistors) | at most 1.5 | 1.4434 | V | tt | 1.421 | 1.4434 | met |
 
 The drawn cells' own rows, from the same run on their extracted netlists:
 
@@ -102,14 +102,14 @@ The 20 MHz tone of 150 uA gives FM sidebands of -35.7, -41.3 and -32.0 dBc on th
 
 | Phase noise (estimate) | tt | ss | ff |
 |---|---|---|---|
-| complementary core, 1 MHz | -113.1 | -113.0 | -112.9 dBc/Hz |
-| complementary core, 100 kHz | -88.0 | -87.3 | -89.1 dBc/Hz |
+| complementary core, 1 MHz | -113.1 | -112.9 | -113.0 dBc/Hz |
+| complementary core, 100 kHz | -88.0 | -87.3 | -89.2 dBc/Hz |
 | NMOS-only reference, 1 MHz | -104.5 | -106.0 | -104.0 dBc/Hz |
 | NMOS-only reference, 100 kHz | -78.1 | -79.7 | -78.0 dBc/Hz |
 
-At 100 kHz the complementary core lies 9.9 dB below the reference at tt (7.6 to 11.1 dB over the corners). In the reference the tail current (-80.2 dBc/Hz at 100 kHz) and the NMOS pair's own noise (-82.8 dBc/Hz) dominate, because its a2 turns both into frequency at about 47 MHz/mA. The complementary core turns tail current into frequency at 9.7 MHz/mA and its NMOS pair's noise at 0.6 MHz/mA, so its close-in noise is set by the PMOS pair (-91.1 dBc/Hz at 100 kHz, -10.3 MHz/mA per device), the tail (-93.8 dBc/Hz) and the well node (-99.4 dBc/Hz). At 1 MHz the Leeson term (-117.1 dBc/Hz at tt, Q = 8.9, F = 4.6) and the FM terms of the well, the tail and the PMOS pair (-119 to -121 dBc/Hz each) are of the same size, which leaves the stretch row of -114 dBc/Hz 0.9 dB short. Three attempts on those terms are recorded in doc/failures.rst. The best reached -114.8 dBc/Hz but lost the tail-tone stretch row, so none was kept.
+At 100 kHz the complementary core lies 9.9 dB below the reference at tt (7.6 to 11.2 dB over the corners). In the reference the tail current (-80.2 dBc/Hz at 100 kHz) and the NMOS pair's own noise (-82.8 dBc/Hz) dominate, because its a2 turns both into frequency at about 47 MHz/mA. The complementary core turns tail current into frequency at 9.7 MHz/mA and its NMOS pair's noise at 0.6 MHz/mA, so its close-in noise is set by the PMOS pair (-91.1 dBc/Hz at 100 kHz, -10.3 MHz/mA per device), the tail (-93.8 dBc/Hz) and the well node (-99.4 dBc/Hz). At 1 MHz the Leeson term (-117.1 dBc/Hz at tt, Q = 8.9, F = 4.6) and the FM terms of the well, the tail and the PMOS pair (-119 to -121 dBc/Hz each) are of the same size, which leaves the stretch row of -114 dBc/Hz 0.9 dB short. Three attempts on those terms are recorded in doc/failures.rst. The best reached -114.8 dBc/Hz but lost the tail-tone stretch row, so none was kept.
 
-signoff/pending lists what is not met, with its figures. The phase-noise stretch row is one. The tail mirror is another: it runs in shallow triode while the core oscillates (tail_margin_v -12 mV at tt, -43 mV at ss), and that is out of reach, because in this voltage-limited core the mirror's edge is what limits the swing. The balance of the core is the third, which the trim cannot reach (doc/failures.rst). It also lists what is not built yet: the band-select search, and a fix for supply pushing, which stays close to Kvco.
+signoff/pending lists what is not met, with its figures. The phase-noise stretch row is one. The tail mirror is another: it runs in shallow triode while the core oscillates (tail_margin_v -12 mV at tt, -42 mV at ss), and that is out of reach, because in this voltage-limited core the mirror's edge is what limits the swing. The balance of the core is the third, which the trim cannot reach (doc/failures.rst). It also lists what is not built yet: the band-select search, and a fix for supply pushing, which stays close to Kvco.
 
 ![sub-bands](doc/tuning.png)
 
