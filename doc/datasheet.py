@@ -158,7 +158,7 @@ def read_tune(path):
     return points
 
 
-def read_model_log(path):
+def read_model_log(path, required=("f_err_pct", "t90_ns")):
     figures, lines = parse_figures(read_text(path), path, others=(CHECK,))
     checks = []
     for line in lines:
@@ -167,7 +167,7 @@ def read_model_log(path):
                        number(error, path)))
     if not checks:
         raise DatasheetError(f"{path}: no check points")
-    require(figures, ["f_err_pct", "t90_ns"], path)
+    require(figures, list(required), path)
     return figures, checks
 
 
@@ -398,6 +398,7 @@ class Run:
             self.model[c] = read_model_log(self.spec / "model" / c / "command.log")
             path = self.spec / "model" / c / "bazlc_vco.params"
             self.params[c] = (path, require(read_params(path), ["well_tau", "growth_tau"], path))
+        self.model_file = read_model_log(self.spec / "model_file" / "tt" / "command.log", ["f_err_pct"])
 
     def name(self):
         return f"signoff run of commit {self.commit}"
@@ -605,7 +606,7 @@ def write(run, curves, envelopes, out, names):
         "estimated loads on the rails between cells, sized from the floor plan in doc/floorplan.rst. "
         "Phase-noise figures are estimates from .noise, because ngspice has no periodic noise "
         "analysis. Model figures come from model/bazlc_vco.sv in Icarus with the parameters that the model "
-        "bench fitted at each corner.")
+        "bench fitted at each corner, except those of model/bazlc_vco_tt.params under Real-number model.")
     add("")
 
     add("## Pins")
@@ -746,6 +747,21 @@ def write(run, curves, envelopes, out, names):
     add("")
 
     add("## Integration")
+    add("")
+    add("### Real-number model")
+    add("")
+    figures, checks = run.model_file
+    add("model/bazlc_vco.sv is handed over with model/bazlc_vco_tt.params, the typical fit that "
+        "`make model/bazlc_vco_tt.params` writes from block runs at tt (doc/model.rst). The model_file bench "
+        "runs that file as committed in Icarus against the whole oscillator at tt (transistors, every cell "
+        f"extracted). From the {run.name()}:")
+    add("")
+    add(table(["Band code", "vtune (V)", "Transistors (GHz)", "Model (GHz)", "Error (%)"],
+              [[code, fmt(vtune), f"{transistors:.4f}", f"{model:.4f}", f"{error:+.3f}"]
+               for code, vtune, transistors, model, error in checks]))
+    add("")
+    add(f"The largest error is {fmt(figures['f_err_pct'])}% against the specification's 1%. The fits at "
+        "the other corners are made afresh in every sign-off run and are not committed.")
     add("")
     add("### Loop filter")
     add("")

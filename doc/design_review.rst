@@ -151,6 +151,11 @@ The signed-off third stage and the plan of the band-select stage were reviewed i
      - serious
      - layout/bank.py and layout/buffer.py draw both cells. signoff/bazlc.toml simulates every cell as extracted, and signoff/bank.toml and signoff/buffer.toml check each new cell's DRC, LVS and extraction with one row of its own (the MSB branch's Q and the buffer's swing at 5 GHz).
      - CI's values.csv names the layout for every transistor row at tt, ss and ff. tests/faults/bank_gate_swapped.patch puts bit 1's switch gate on bit 0's drive and must fail the bank's LVS.
+   * - T9
+     - model/bazlc_vco_tt.params still held the bank before drawing and 15 fF of rail load, and read 1.232% high at tt.
+     - serious
+     - Fitted again from the present cells.
+     - The row model_file_frequency runs the committed file against the transistors at tt.
    * - U1
      - A 2 us co-simulation cannot resolve the sub-bands.
      - serious

@@ -303,3 +303,10 @@ Unequal rail loads on tp and tn
 -------------------------------
 
 When the rail loads were resized from the floor plan, cwtp was raised to 41 fF and cwtn was left at 33 fF, so the tank carried 8 fF more on tp than on tn in every simulation from commit f767083 to db81891, the CI runs at a74f55c and db81891 among them. It was found by reading the change before stopping. cwtn is now 41 fF, and the figures that the README, the datasheet and doc/crossings.rst quote come from runs made after the fix. The intermediate figures in the note on the bank's off capacitance above were made with the unequal loads.
+
+Typical model fit behind the cells
+----------------------------------
+
+model/bazlc_vco_tt.params, the typical fit that the model is handed over with and that the logic testbench runs, was last written at commit 438530a. The bank was then drawn, its fixed pair moved into the varactor (f767083), and the rail loads were set from the floor plan (db81891, 7f49134), but the file was not fitted again. It still held c_bank from 177.6 fF at code 0 to 489.6 fF at code 7, where the extracted bank gives 158.1 to 436.5 fF, and 15 fF of rail load against 20.5 fF now, so its sub-bands were spread too wide. The model row passed throughout, because the model bench fits afresh at each corner and CI never ran the committed file. Against the whole oscillator at tt the file read +1.232% at code 0 and 1.0 V, +1.125% at code 0 and 0.2 V and -0.617% at code 7 and 1.0 V (``signoff sim signoff/bazlc.toml model_file --corner tt`` at commit 43969fd, every cell extracted).
+
+The file was written again by ``make model/bazlc_vco_tt.params`` on the same tree, and reads 0.242% at most (doc/model.rst). The row model_file_frequency now runs the committed file against the whole oscillator at tt in every sign-off run, so a fit that no longer matches the cells fails CI.

@@ -125,3 +125,18 @@ def test_main_fails_loudly_without_a_run(tmp_path, capsys, monkeypatch):
     assert datasheet.main() == 1
     assert "can't read" in capsys.readouterr().err
     assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_read_model_log_of_the_committed_fit(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("code 0 at 0.200 V: transistors 4.98349 GHz, model 4.99545 GHz, +0.240%\n"
+                    "code 7 at 1.000 V: transistors 4.61217 GHz, model 4.61531 GHz, -0.068%\n"
+                    "f_err_pct = 0.240\n")
+    figures, checks = datasheet.read_model_log(path, ["f_err_pct"])
+    assert figures == {"f_err_pct": 0.24}
+    assert checks[1] == (7, 1.0, 4.61217, 4.61531, -0.068)
+    with pytest.raises(datasheet.DatasheetError, match="t90_ns"):
+        datasheet.read_model_log(path)
+    path.write_text("code 0 at 0.200 V: transistors 4.98349 GHz, model 4.99545 GHz, +0.240%\n")
+    with pytest.raises(datasheet.DatasheetError, match="f_err_pct"):
+        datasheet.read_model_log(path, ["f_err_pct"])

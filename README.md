@@ -65,7 +65,7 @@ The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME at commit 7f49134 (18 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last row is the project's own: the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). doc/datasheet.md gives the same run over corners, with its curves.
+The figures below come from `.ci/run` on a clean clone with an empty HOME at commit 7f49134 (18 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, fitted afresh at each corner, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last two rows are the project's own. One is the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). The other runs model/bazlc_vco_tt.params, the typical fit that is handed over with the model, as committed against the transistors at tt, held to the same 1%. That file was written by `make model/bazlc_vco_tt.params` at commit 43969fd, whose model bench read 0.242% at most at tt. doc/datasheet.md gives the same run over corners, with its curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -153,7 +153,8 @@ Other runs:
 | `make signoff CFG=bazlc` | `signoff run` on signoff/bazlc.toml, every bench at every corner |
 | `make pn CORNER=ss` | the phase-noise estimate at one corner |
 | `make model-check CORNER=ss` | the model bench at one corner: block runs, the fit, the model in Icarus against the whole oscillator, f_err_pct (doc/model.rst) |
-| `make model/bazlc_vco_tt.params` | the typical fit that the logic bench runs the model with |
+| `make model/bazlc_vco_tt.params` | the typical fit that is handed over with the model and that the logic bench runs |
+| `signoff sim signoff/bazlc.toml model_file --corner tt` | model/bazlc_vco_tt.params as committed against the whole oscillator at tt |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run` of signoff/bazlc.toml |
 | `python3 benches/logic.py` | the control logic's testbench around the model and its reset test in Icarus |
 | `sh flow/run.sh` | the control logic through the stock OpenROAD flow on ihp-sg13g2, timed at the slow and fast corners with a 5% derate |
@@ -187,6 +188,7 @@ Each bench prints its figures as `name = value`. typ, osc, startup, dc and push 
 | pn | l_1mhz_dbc, l_1mhz_leeson_dbc, l_1mhz_fm_dbc, q, f_noise | .noise and short transients for the sensitivities |
 | push | mhz_per_v | code 4 at vdd plus and minus 60 mV, read from 252 ns |
 | model | f_err_pct, t90_ns, period_jitter_fs | block runs fit the real-number model, which Icarus runs at six points of the whole oscillator that the fit never sees (doc/model.rst) |
+| model_file | f_err_pct | model/bazlc_vco_tt.params as committed, in Icarus against the same six points of the whole oscillator at tt, without fitting |
 | logic | failures, unknown_outputs | benches/logic_tb.sv checks the control logic cycle by cycle around the model, and benches/logic_reset_tb.sv counts X or Z outputs from power-up and after reset |
 | flow | setup_slack_ns, hold_slack_ns, drc_violations | flow/run.sh, the stock flow with the slow and fast corners, then each corner timed alone on the routed design with its parasitics and the derate |
 
