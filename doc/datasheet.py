@@ -757,7 +757,7 @@ def write(run, curves, envelopes, out, names):
         f"extracted). From the {run.name()}:")
     add("")
     add(table(["Band code", "vtune (V)", "Transistors (GHz)", "Model (GHz)", "Error (%)"],
-              [[code, fmt(vtune), f"{transistors:.4f}", f"{model:.4f}", f"{error:+.3f}"]
+              [[code, f"{vtune:.1f}", f"{transistors:.4f}", f"{model:.4f}", f"{error:+.3f}"]
                for code, vtune, transistors, model, error in checks]))
     add("")
     add(f"The largest error is {fmt(figures['f_err_pct'])}% against the specification's 1%. The fits at "
