@@ -601,9 +601,14 @@ def write(run, curves, envelopes, out, names):
         "vtune pin, and a three-bit cap_cmim bank. A 1:30 NMOS tail mirror biases the core from the reference "
         "current, and a CML buffer drives a divider's input. A two-bit PMOS balance trim is held at one code.")
     add("")
-    add("Every figure below comes from that run. Transistor figures were simulated with core, tail, "
-        "varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and "
-        "estimated loads on the rails between cells, sized from the floor plan in doc/floorplan.rst. "
+    add("Every figure below comes from that run. Transistor figures were simulated with core, tail, bank "
+        "and buffer as Magic extracts them (capacitance only), with the parallel fingers of each transistor "
+        "merged into one device with ng by layout/merged.py, the varactor as its schematic's varicaps within "
+        "Magic's extraction of the rest of its layout (layout/varactor_extracted.py), the coil as a lumped "
+        "model and estimated loads on the rails between cells, sized from the floor plan in doc/floorplan.rst. "
+        "The model is fitted to these netlists. A netlist with one device a finger, as Magic writes it, "
+        "carries more device capacitance in the kit's model and runs lower in frequency, so neither these "
+        "figures nor the model hold for it (doc/failures.rst). "
         "Phase-noise figures are estimates from .noise, because ngspice has no periodic noise "
         "analysis. Model figures come from model/bazlc_vco.sv in Icarus with the parameters that the model "
         "bench fitted at each corner, except those of model/bazlc_vco_tt.params under Real-number model.")

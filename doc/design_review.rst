@@ -156,6 +156,11 @@ The signed-off third stage and the plan of the band-select stage were reviewed i
      - serious
      - Fitted again from the present cells.
      - The row model_file_frequency runs the committed file against the transistors at tt.
+   * - T10
+     - README and datasheet called the cells extracted without saying their fingers were merged. Magic's per-finger netlist runs lower in frequency.
+     - moderate
+     - Both name the merged netlists and point to failures.rst.
+     - Documents only, no run.
    * - U1
      - A 2 us co-simulation cannot resolve the sub-bands.
      - serious

@@ -65,7 +65,7 @@ The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME at commit 4f8b99e (48 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, varactor, bank and buffer as extracted layouts (capacitance only), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, fitted afresh at each corner, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last two rows are the project's own. One is the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). The other runs model/bazlc_vco_tt.params, the typical fit that is handed over with the model, as committed against the transistors at tt, held to the same 1%. That file was written by `make model/bazlc_vco_tt.params` at commit 43969fd, and reads 0.242% at most at tt in this run, the same six errors as the fresh fit (doc/model.rst). doc/datasheet.md gives the same run over corners, with its curves.
+The figures below come from `.ci/run` on a clean clone with an empty HOME at commit d3e3f77 (39 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, bank and buffer as Magic extracts them (capacitance only), with the parallel fingers of each transistor merged into one device with ng by layout/merged.py, the varactor as its schematic's varicaps within Magic's extraction of the rest of its layout (layout/varactor_extracted.py), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). The model is fitted to these netlists and checked against them. A netlist with one device a finger, as Magic writes it, carries more device capacitance in the kit's model and runs lower in frequency, so neither these figures nor the model hold for it (doc/failures.rst, "Extracted fingers and the kit's multi-finger model"). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, fitted afresh at each corner, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last two rows are the project's own. One is the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). The other runs model/bazlc_vco_tt.params, the typical fit that is handed over with the model, as committed against the transistors at tt, held to the same 1%. That file was written by `make model/bazlc_vco_tt.params` at commit 43969fd, and reads 0.242% at most at tt in this run, the same six errors as the fresh fit (doc/model.rst). doc/datasheet.md gives the same run over corners, with its curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
