@@ -195,10 +195,12 @@ def spacing(layout, top, layers, label, rule):
         return 0
 
     # search out to twice the rule so that a passing layout still gives its smallest space
+    # Unshielded: a wide line's neighbour that is wide too lies in both regions, and its own edge in metal would
+    # shield it from its edge in wide, which is how the kit's deck passes two wide plates side by side.
     limit = round(space / dbu)
     search = 2 * limit
     pairs = metal.separation_check(wide, search, False, db.Region.Euclidian, None,
-                                   round(run / dbu) + 1, None)
+                                   round(run / dbu) + 1, None, False)
     if pairs.is_empty():
         print(f"{label} {name}: 0 violations, no neighbour within {search * dbu:g} um of a line "
               f"wider than {width:g} um over a run above {run:g} um")

@@ -196,6 +196,31 @@ def test_metal2_wide_space_enough(tmp_path):
     assert "0.610 um" in summaries["M2.f"]
 
 
+# Two wide Metal2 plates, 10.17 um square, one above the other, as the bank's unit MIM plates on Metal5.
+# Each is a wide line beside another wide line; with a spine joining them they are one polygon with a notch.
+def metal2_plates(space, spine):
+    boxes = [("metal2", (2, 0, 12.17, 10.17)), ("metal2", (2, 10.17 + space, 12.17, 20.34 + space))]
+    return boxes + ([("metal2", (0, 0, 2, 20.34 + space))] if spine else [])
+
+
+@pytest.mark.parametrize("spine", [False, True])
+def test_metal2_wide_beside_wide_too_small(tmp_path, spine):
+    result, summaries, places = run_rules(write_gds(tmp_path / "m2.gds", metal2_plates(0.4, spine)))
+    assert result.returncode == 1, result.stdout
+    assert violations(summaries["M2.f"]) == 1
+    assert "smallest space 0.400 um" in summaries["M2.f"]
+    assert len(places) == 1 and "y 10.170 to 10.570 um" in places[0]
+
+
+@pytest.mark.parametrize("spine", [False, True])
+def test_metal2_wide_beside_wide_enough(tmp_path, spine):
+    result, summaries, places = run_rules(write_gds(tmp_path / "m2.gds", metal2_plates(0.6, spine)))
+    assert result.returncode == 0, result.stdout
+    assert violations(summaries["M2.f"]) == 0
+    assert "0.600 um" in summaries["M2.f"]
+    assert places == []
+
+
 # TopMetal2 line 6 um wide with a 2 um neighbour
 @pytest.mark.parametrize("space, run, count", [(4.9, 60, 1), (5.1, 60, 0), (4.9, 49, 0)])
 def test_topmetal2(tmp_path, space, run, count):
