@@ -161,6 +161,11 @@ The signed-off third stage and the plan of the band-select stage were reviewed i
      - moderate
      - Both name the merged netlists and point to failures.rst.
      - Documents only, no run.
+   * - T11
+     - The bank's Metal5 bottom plates were 0.4 um apart beside lines wider than 10 um (M5.f asks 0.6 um). The kit's shielded deck passed them.
+     - serious
+     - Plates 0.6 um apart; rules.py measures the wide-metal rules unshielded.
+     - ``make rules`` in CI, with tests of two wide plates.
    * - U1
      - A 2 us co-simulation cannot resolve the sub-bands.
      - serious

@@ -310,3 +310,8 @@ Typical model fit behind the cells
 model/bazlc_vco_tt.params, the typical fit that the model is handed over with and that the logic testbench runs, was last written at commit 438530a. The bank was then drawn, its fixed pair moved into the varactor (f767083), and the rail loads were set from the floor plan (db81891, 7f49134), but the file was not fitted again. It still held c_bank from 177.6 fF at code 0 to 489.6 fF at code 7, where the extracted bank gives 158.1 to 436.5 fF, and 15 fF of rail load against 20.5 fF now, so its sub-bands were spread too wide. The model row passed throughout, because the model bench fits afresh at each corner and CI never ran the committed file. Against the whole oscillator at tt the file read +1.232% at code 0 and 1.0 V, +1.125% at code 0 and 0.2 V and -0.617% at code 7 and 1.0 V (``signoff sim signoff/bazlc.toml model_file --corner tt`` at commit 43969fd, every cell extracted).
 
 The file was written again by ``make model/bazlc_vco_tt.params`` on the same tree, and reads 0.242% at most (doc/model.rst). The row model_file_frequency now runs the committed file against the whole oscillator at tt in every sign-off run, so a fit that no longer matches the cells fails CI.
+
+Metal5 plates of the bank too close
+-----------------------------------
+
+The bank's unit MIM plates were placed at a 10.57 um pitch in each column. The kit's cmim PCell draws the Metal5 bottom plate 0.6 um beyond the 8.97 um MIM, so neighbouring bottom plates, 10.17 um square, were 0.4 um apart over a 10.17 um run, against M5.f's 0.6 um beside a line wider than 10 um: eight places, in the columns of bits 1 and 2 on both sides. Neither signoff's drc nor ``make rules`` showed it. Both find the wide lines by an opening and then run a separation check between the metal and those wide parts, and KLayout shields that check by default: the neighbouring plate, being wide too, lies in both regions, and its own edge in the metal layer shields the pair. layout/rules.py now measures the wide-metal rules unshielded and found the eight places (tests/test_rules.py has two wide plates 0.4 and 0.6 um apart, apart and joined by a spine). The plates now sit at a 10.77 um pitch, 0.6 um apart, and the bank is 0.8 um taller. ``tune`` at tt on the extracted cells reads 4.4125 to 5.2736 GHz with 133.7 MHz of overlap after the change (``signoff sim signoff/bazlc.toml tune --corner tt``), the same as before to the datasheet's rounding.

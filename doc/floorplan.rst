@@ -27,10 +27,10 @@ The macro is laid out about the tank's axis, a vertical line through the coil's 
      - (-36.3, -10)
      - tp (-94.9, -10.5), tn (-92.9, -10.5), ct (-143.9, -173.7)
    * - bank
-     - 51.6 x 104.1
-     - (35.9, -114.1)
+     - 51.6 x 104.9
+     - (35.9, -114.9)
      - (87.5, -10)
-     - tp (37.4, -10.5), tn (86.0, -10.5), ct (61.7, -99.1)
+     - tp (37.4, -10.5), tn (86.0, -10.5), ct (61.7, -99.9)
    * - buffer
      - 111.6 x 45.0
      - (107.5, -55)

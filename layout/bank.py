@@ -4,6 +4,8 @@ from core import GAP, TRACK, Block, um
 import klayout.db as db
 
 PLATE = {"w": "8.97u", "l": "8.97u"}
+# Metal5 bottom plates 10.17 um square, 0.6 um apart (M5.f: space beside a line wider than 10 um)
+PITCH = 8.97 + 2 * 0.6 + 0.6
 BIAS = {"w": "0.5u", "l": "16u", "b": "0", "NumberOfSegments": 3, "SegmentConnection": "Serial"}
 HALF = 10
 TIE = 5.8
@@ -87,7 +89,7 @@ def section(block, bit, top, plates, pairs):
     # unit plates, top plates out to the straps
     rows, bottom = y, y
     for plate in range(plates):
-        mim = top - 0.6 - 8.97 - plate * 10.57
+        mim = top - 0.6 - 8.97 - plate * PITCH
         for side in (-1, 1):
             metal5, metal6 = block.mim(PLATE, COLUMN * side, mim, mirror=side > 0)
             inner = metal6.left + 1 if side < 0 else metal6.right - 1

@@ -125,7 +125,7 @@ layout/core.py draws core, tail and varactor with the kit's PCells into build/la
 | core | 31.8 x 137.5 | PMOS and NMOS pairs interdigitated with dummies, drains on two tank rails mirrored about the axis, coupling and trim MIMs mirrored |
 | tail | 141.8 x 179.2 | mirror and diode in one array of L = 1 um fingers with dummies at both ends, vbn filter plates below |
 | varactor | 115.2 x 174.3 | four varicaps in two mirrored pairs, the fixed MIM pair, the well filter's four plates |
-| bank | 51.6 x 104.1 | 14 unit plates of 8.97 um in two mirrored columns on TopMetal1 straps, each bit's switch on the axis as two mirrored halves, pull-downs, bias resistors and drive inverters at the end away from the tank |
+| bank | 51.6 x 104.9 | 14 unit plates of 8.97 um in two mirrored columns, their Metal5 bottom plates 0.6 um apart on TopMetal1 straps, each bit's switch on the axis as two mirrored halves, pull-downs, bias resistors and drive inverters at the end away from the tank |
 | buffer | 111.6 x 45.0 | CML pair ABBA with dummies, loads beside the drains, coupling MIMs and gate resistors mirrored, tail mirror and enable switch in one array |
 
 signoff/core.toml checks DRC, LVS and extraction of core, tail and varactor and holds the tail block's core current. signoff/bank.toml and signoff/buffer.toml do the same for one cell each, with the MSB branch's Q (char_bank) and the buffer's swing into the divider at 5 GHz (char_buffer) as their rows. signoff/bazlc.toml simulates every cell as extracted (capacitance only). The coil stays a lumped model, and the rails between cells carry loads estimated from the floor plan in doc/floorplan.rst.
@@ -134,7 +134,7 @@ signoff/core.toml checks DRC, LVS and extraction of core, tail and varactor and 
 
 From the left: core, tail, varactor, bank and buffer, plotted by `make doc/layout.png`.
 
-layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
+layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. It measures the wide-metal rules without KLayout's shielding, so that a wide line beside another wide line counts: the kit's deck, which signoff's drc runs, takes the neighbour's own edge as a shield there and passes two wide plates at any space. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
 
 ## Running
 
