@@ -204,21 +204,14 @@ def metal2_plates(space, spine):
 
 
 @pytest.mark.parametrize("spine", [False, True])
-def test_metal2_wide_beside_wide_too_small(tmp_path, spine):
-    result, summaries, places = run_rules(write_gds(tmp_path / "m2.gds", metal2_plates(0.4, spine)))
-    assert result.returncode == 1, result.stdout
-    assert violations(summaries["M2.f"]) == 1
-    assert "smallest space 0.400 um" in summaries["M2.f"]
-    assert len(places) == 1 and "y 10.170 to 10.570 um" in places[0]
-
-
-@pytest.mark.parametrize("spine", [False, True])
-def test_metal2_wide_beside_wide_enough(tmp_path, spine):
-    result, summaries, places = run_rules(write_gds(tmp_path / "m2.gds", metal2_plates(0.6, spine)))
-    assert result.returncode == 0, result.stdout
-    assert violations(summaries["M2.f"]) == 0
-    assert "0.600 um" in summaries["M2.f"]
-    assert places == []
+@pytest.mark.parametrize("space, count", [(0.4, 1), (0.6, 0)])
+def test_metal2_wide_beside_wide(tmp_path, spine, space, count):
+    result, summaries, places = run_rules(write_gds(tmp_path / "m2.gds", metal2_plates(space, spine)))
+    assert result.returncode == count, result.stdout
+    assert violations(summaries["M2.f"]) == count
+    assert f"smallest space {space:.3f} um" in summaries["M2.f"]
+    assert [place.rsplit(", y ", 1)[1] for place in places] == \
+        ["10.170 to 10.570 um, space 0.400 um"] * count
 
 
 # TopMetal2 line 6 um wide with a 2 um neighbour
