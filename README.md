@@ -65,31 +65,31 @@ The enable count covers start-up (t90 7.95 ns at ss) and the well filter, which 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME at commit d3e3f77 (39 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, bank and buffer as Magic extracts them (capacitance only), with the parallel fingers of each transistor merged into one device with ng by layout/merged.py, the varactor as its schematic's varicaps within Magic's extraction of the rest of its layout (layout/varactor_extracted.py), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). The model is fitted to these netlists and checked against them. A netlist with one device a finger, as Magic writes it, carries more device capacitance in the kit's model and runs lower in frequency, so neither these figures nor the model hold for it (doc/failures.rst, "Extracted fingers and the kit's multi-finger model"). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, fitted afresh at each corner, with its error 0.242% at tt, 0.189% at ss and 0.358% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last two rows are the project's own. One is the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). The other runs model/bazlc_vco_tt.params, the typical fit that is handed over with the model, as committed against the transistors at tt, held to the same 1%. That file was written by `make model/bazlc_vco_tt.params` at commit 43969fd, and reads 0.242% at most at tt in this run, the same six errors as the fresh fit (doc/model.rst). doc/datasheet.md gives the same run over corners, with its curves.
+The figures below come from `.ci/run` on a clean clone with an empty HOME at commit 5f35be7 (25 minutes on 8 cores, SIGNOFF PASS on bazlc, core, bank and buffer); the table is that run's spec/table.md. Every transistor figure was simulated with core, tail, bank and buffer as Magic extracts them (capacitance only), with the parallel fingers of each transistor merged into one device with ng by layout/merged.py, the varactor as its schematic's varicaps within Magic's extraction of the rest of its layout (layout/varactor_extracted.py), the coil as a lumped model and the rails between cells loaded as the floor plan estimates (doc/floorplan.rst). The model is fitted to these netlists and checked against them. A netlist with one device a finger, as Magic writes it, carries more device capacitance in the kit's model and runs lower in frequency, so neither these figures nor the model hold for it (doc/failures.rst, "Extracted fingers and the kit's multi-finger model"). signoff names these rows "configured" in values.csv, its word in a configuration of kind models for rows run on netlists the configuration gives rather than on a schematic. The phase-noise figures are estimates. The model row comes from model/bazlc_vco.sv in Icarus against the transistors, fitted afresh at each corner, with its error 0.242% at tt, 0.188% at ss and 0.357% at ff (doc/model.rst). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at its slow and fast corners. The last two rows are the project's own. One is the largest voltage between any two terminals of any thin-oxide device, which the model cards limit to 1.5 V (doc/voltages.rst). The other runs model/bazlc_vco_tt.params, the typical fit that is handed over with the model, as committed against the transistors at tt, held to the same 1%. That file was written by `make model/bazlc_vco_tt.params` at commit 43969fd, before the bank's unit plates were set 0.2 um further apart, and reads 0.247% at most at tt in this run, against 0.242% for the fresh fit (doc/model.rst). doc/datasheet.md gives the same run over corners, with its curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole oscillator oscillates in band at mid code and mid tuning voltage (transistors) | at least 4.6, at most 5 | 4.7167 | GHz | tt | 4.7167 | 4.7167 | met |
-| supply current, core, tail, buffer and bias, oscillating (transistors) | at most 6 | 4.548 | mA | tt | 4.548 | 4.548 | met |
+| whole oscillator oscillates in band at mid code and mid tuning voltage (transistors) | at least 4.6, at most 5 | 4.7166 | GHz | tt | 4.7166 | 4.7166 | met |
+| supply current, core, tail, buffer and bias, oscillating (transistors) | at most 6 | 4.5478 | mA | tt | 4.5478 | 4.5478 | met |
 | lowest frequency over band codes and tuning range (extracted transistors) | at most 4.6 | 4.494 | GHz | ff | 4.337 | 4.494 | met |
-| highest frequency over band codes and tuning range (extracted transistors) | at least 5 | 5.2268 | GHz | ss | 5.2268 | 5.3155 | met |
-| smallest overlap of frequency-adjacent sub-bands within 4.6 to 5.0 GHz (extracted transistors) | at least 0 | 113.5 | MHz | ss | 113.5 | 153.7 | met |
-| smallest differential peak amplitude over the band, buffer loaded by the divider (extracted transistors) | at least 0.5 | 0.74691 | V | ss | 0.74691 | 0.84411 | met |
-| enable to 90% of final amplitude (transistors) | at most 50 | 7.7439 | ns | ss | 7.7439 | 7.7439 | met |
-| estimated phase noise at 1 MHz offset, from extracted .noise (estimate) | at most -107 | -112.95 | dBc/Hz | ss | -113.05 | -112.95 | met |
-| estimated phase noise at 1 MHz offset (estimate) | at most -114 | -113.05 | dBc/Hz | tt | -113.05 | -113.05 | missed (stretch) |
-| 20 MHz tail tone of 5% of tail current, FM sideband below the reference core's, mid-band, trim at the typical code (transistors) | at least 10 | 17.011 | dB | ff | 17.011 | 24.832 | met |
-| tail-tone FM sideband rejection (transistors) | at least 20 | 20.736 | dB | tt | 20.736 | 20.736 | met (stretch) |
-| largest frequency error of the real-number model against the transistors (model) | at most 1 | 0.35763 | % | ff | 0.18896 | 0.35763 | met |
-| supply pushing at mid-band (transistors), reported only | no limit | -272.26 | MHz/V | tt | -272.26 | -264.24 | measured (stretch) |
-| spread of a2/a1 from the DC sweep of the core, fixed-seed mismatch, reported only | no limit | 0.011629 | 1/V | tt, sigma of 20 samples | 0.011629 | 0.011629 | measured (stretch) |
+| highest frequency over band codes and tuning range (extracted transistors) | at least 5 | 5.2266 | GHz | ss | 5.2266 | 5.3153 | met |
+| smallest overlap of frequency-adjacent sub-bands within 4.6 to 5.0 GHz (extracted transistors) | at least 0 | 113.4 | MHz | ss | 113.4 | 153.7 | met |
+| smallest differential peak amplitude over the band, buffer loaded by the divider (extracted transistors) | at least 0.5 | 0.74688 | V | ss | 0.74688 | 0.84412 | met |
+| enable to 90% of final amplitude (transistors) | at most 50 | 7.7441 | ns | ss | 7.7441 | 7.7441 | met |
+| estimated phase noise at 1 MHz offset, from extracted .noise (estimate) | at most -107 | -112.94 | dBc/Hz | ff | -113.06 | -112.94 | met |
+| estimated phase noise at 1 MHz offset (estimate) | at most -114 | -113.06 | dBc/Hz | tt | -113.06 | -113.06 | missed (stretch) |
+| 20 MHz tail tone of 5% of tail current, FM sideband below the reference core's, mid-band, trim at the typical code (transistors) | at least 10 | 17.012 | dB | ff | 17.012 | 24.832 | met |
+| tail-tone FM sideband rejection (transistors) | at least 20 | 20.738 | dB | tt | 20.738 | 20.738 | met (stretch) |
+| largest frequency error of the real-number model against the transistors (model) | at most 1 | 0.35712 | % | ff | 0.1881 | 0.35712 | met |
+| supply pushing at mid-band (transistors), reported only | no limit | -272.12 | MHz/V | tt | -272.12 | -264.25 | measured (stretch) |
+| spread of a2/a1 from the DC sweep of the core, fixed-seed mismatch, reported only | no limit | 0.011618 | 1/V | tt, sigma of 20 samples | 0.011618 | 0.011618 | measured (stretch) |
 | self-checking bench of the control logic around the real-number model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 5.934 | ns | tt | 5.934 | 5.934 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1821 | ns | tt | 0.1821 | 0.1821 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | largest voltage between any two terminals of a thin-oxide device in core, tail, bank and buffer, codes 0, 4 and 7 (transistors) | at most 1.5 | 1.4434 | V | tt | 1.421 | 1.4434 | met |
-| largest frequency error of model/bazlc_vco_tt.params, the typical fit handed over with the model, against the transistors (model) | at most 1 | 0.24214 | % | tt | 0.24214 | 0.24214 | met |
+| largest frequency error of model/bazlc_vco_tt.params, the typical fit handed over with the model, against the transistors (model) | at most 1 | 0.24727 | % | tt | 0.24727 | 0.24727 | met |
 
 The drawn cells' own rows, from the same run on their extracted netlists:
 
@@ -103,7 +103,7 @@ The 20 MHz tone of 150 uA gives FM sidebands of -35.7, -41.3 and -32.0 dBc on th
 
 | Phase noise (estimate) | tt | ss | ff |
 |---|---|---|---|
-| complementary core, 1 MHz | -113.1 | -112.9 | -113.0 dBc/Hz |
+| complementary core, 1 MHz | -113.1 | -112.9 | -112.9 dBc/Hz |
 | complementary core, 100 kHz | -88.0 | -87.3 | -89.2 dBc/Hz |
 | NMOS-only reference, 1 MHz | -104.5 | -106.0 | -104.0 dBc/Hz |
 | NMOS-only reference, 100 kHz | -78.1 | -79.7 | -78.0 dBc/Hz |
