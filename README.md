@@ -134,7 +134,7 @@ signoff/core.toml checks DRC, LVS and extraction of core, tail and varactor and 
 
 From the left: core, tail, varactor, bank and buffer, plotted by `make doc/layout.png`.
 
-layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. It measures the wide-metal rules without KLayout's shielding, so that a wide line beside another wide line counts: the kit's deck, which signoff's drc runs, takes the neighbour's own edge as a shield there and passes two wide plates at any space. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
+layout/rules.py measures two of the kit's rules on the drawn cells in addition to the kit's DRC. LU.b asks that every part of an N+ area outside a well (Activ without pSD or nSD.block, in PWell) lies within 20 um of a substrate tie (P+ Activ in PWell). The wide-metal spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a parallel run above 1 um, 0.6 um where both width and run exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. It measures LU.b at every point of N+ rather than per shape as the kit's deck does. It measures the wide-metal rules without KLayout's shielding, so that a wide line beside another wide line counts: the kit's deck, which signoff's drc runs, takes the neighbour's own edge as a shield there and passes two wide plates side by side, as it passed the bank's at 0.4 um. `make rules` prints, for each file and rule, the count of violations and the worst figure, and exits with 1 on a violation and 2 on a file it cannot measure.
 
 ## Running
 
