@@ -314,4 +314,4 @@ The file was written again by ``make model/bazlc_vco_tt.params`` on the same tre
 Metal5 plates of the bank too close
 -----------------------------------
 
-The bank's unit MIM plates were placed at a 10.57 um pitch in each column. The kit's cmim PCell draws the Metal5 bottom plate 0.6 um beyond the 8.97 um MIM, so neighbouring bottom plates, 10.17 um square, were 0.4 um apart over a 10.17 um run, against M5.f's 0.6 um beside a line wider than 10 um: eight places, in the columns of bits 1 and 2 on both sides. Neither signoff's drc nor ``make rules`` showed it. Both find the wide lines by an opening and then run a separation check between the metal and those wide parts, and KLayout shields that check by default: the neighbouring plate, being wide too, lies in both regions, and its own edge in the metal layer shields the pair. layout/rules.py now measures the wide-metal rules unshielded and found the eight places (tests/test_rules.py has two wide plates 0.4 and 0.6 um apart, apart and joined by a spine). The plates now sit at a 10.77 um pitch, 0.6 um apart, and the bank is 0.8 um taller. ``tune`` at tt on the extracted cells reads 4.4125 to 5.2736 GHz with 133.7 MHz of overlap after the change (``signoff sim signoff/bazlc.toml tune --corner tt``), the same as before to the datasheet's rounding.
+The bank's unit MIM plates were placed at a 10.57 um pitch in each column. The kit's cmim PCell draws the Metal5 bottom plate 0.6 um beyond the 8.97 um MIM, so neighbouring bottom plates, 10.17 um square, were 0.4 um apart over a 10.17 um run, against M5.f's 0.6 um beside a line wider than 10 um: eight places, in the columns of bits 1 and 2 on both sides. Neither signoff's drc nor ``make rules`` showed it. Both find the wide lines by an opening and then run a separation check between the metal and those wide parts, and KLayout shields that check by default: the neighbouring plate, being wide too, lies in both regions, and its own edge in the metal layer shields the pair. layout/rules.py now measures the wide-metal rules unshielded and found the eight places (tests/test_rules.py has two wide plates 0.4 and 0.6 um apart, apart and joined by a spine). The plates now sit at a 10.77 um pitch, 0.6 um apart, and the bank is 0.8 um taller. ``tune`` at tt on the extracted cells reads 4.4125 to 5.2736 GHz with 133.7 MHz of overlap after the change (``signoff sim signoff/bazlc.toml tune --corner tt`` on the cells of commit 5f35be7, and the same in the CI run at f13e23e), the same as before to the datasheet's rounding.
